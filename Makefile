@@ -1,0 +1,39 @@
+# Downconversion mixer
+
+PYTHON_BOOT ?= python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all sim test signoff check clean
+
+all: sim
+
+# Python environment
+$(VENV)/ready: requirements.txt
+	$(PYTHON_BOOT) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
+
+# Typical corner, both ranges, no mismatch
+sim: $(VENV)/ready
+	signoff sim signoff/downmix.toml tone --corner tt --samples 0
+	signoff sim signoff/downmix.toml step --corner tt
+
+# Measurement tests
+test: $(VENV)/ready
+	$(PYTHON) -m pytest -v tests
+
+# Every configuration, then the open items
+signoff: $(VENV)/ready
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+check: test signoff
+
+clean:
+	rm -rf build $(VENV)

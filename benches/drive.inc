@@ -1,0 +1,57 @@
+* Bench drive and loads
+
+.param vdd = 1.2
+.param prf = -40
+.param frf = 2.41g
+.param t1 = {1/1.92g}
+.param t2 = {4*t1}
+* open-circuit amplitude per side for prf dBm available from 100 ohm
+.param arf = {sqrt(8*100*1e-3*pwr(10, prf/10))/2}
+
+* device under test
+xdut vdd 0 rfp rfn lo1p lo1n lo2ip lo2in lo2qp lo2qn hi iref bbip bbin bbqp bbqn downmix
+
+* supply, range and reference
+vsup vdd 0 {vdd}
+vhi hi 0 {hi*vdd}
+iref vdd iref 50u
+
+* RF source, 50 ohm a side, ac-coupled
+vrfp srcp 0 sin(0 {arf} {frf} 0 0 0)
+vrfn srcn 0 sin(0 {arf} {frf} 0 0 180)
+rsp srcp cpp 50
+rsn srcn cpn 50
+csp cpp rfp 20p
+csn cpn rfn 20p
+
+* LO1, phases overlapping high by 40 ps
+* Each source starts in its state at t = 0, so the operating point has one
+* switch of every pair on.
+vlo1p l1p 0 pulse(0 {vdd} 0 50p 50p {t1/2-10p} {t1})
+vlo1n l1n 0 pulse({vdd} 0 40p 50p 50p {t1/2-90p} {t1})
+rlo1p l1p lo1p 50
+rlo1n l1n lo1n 50
+
+* LO2, each pair overlapping low by 40 ps, Q leading I by one LO1 period
+* Falling edges start 30 ps and rising edges 70 ps after an LO1 rising edge.
+vlo2ip l2ip 0 pulse({vdd} 0 30p 80p 80p {2*t1-40p} {t2})
+vlo2in l2in 0 pulse(0 {vdd} 70p 80p 80p {2*t1-120p} {t2})
+vlo2qp l2qp 0 pulse(0 {vdd} {t1+70p} 80p 80p {2*t1-120p} {t2})
+vlo2qn l2qn 0 pulse({vdd} 0 {t1+30p} 80p 80p {2*t1-40p} {t2})
+rlo2ip l2ip lo2ip 50
+rlo2in l2in lo2in 50
+rlo2qp l2qp lo2qp 50
+rlo2qn l2qn lo2qn 50
+
+* baseband loads
+cbip bbip 0 2p
+cbin bbin 0 2p
+cbqp bbqp 0 2p
+cbqn bbqn 0 2p
+rbip bbip 0 10k
+rbin bbin 0 10k
+rbqp bbqp 0 10k
+rbqn bbqn 0 10k
+
+.save v(rfp) v(rfn) v(bbip) v(bbin) v(bbqp) v(bbqn) v(vdd) i(vsup)
+.save v(xdut.gdp) v(xdut.gdn) v(xdut.xcore.fip) v(xdut.xcore.fin) v(xdut.xcore.fqp) v(xdut.xcore.fqn)

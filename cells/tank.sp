@@ -1,0 +1,12 @@
+* Tail tank
+.subckt tank tail vss
+
+* The kit has no inductor model, so the coil is an ideal L with the series
+* resistance of a Q of 8 at 2.44 GHz. It is placed off the drawn core.
+ltank tail coil 8n
+rtank coil vss 15.3
+
+* tuning capacitor
+* resonates at 2.44 GHz with the tail's own 40 fF of junctions and wiring
+xctank tail vss cap_cmim w=17.6u l=17.6u
+.ends tank

@@ -1,0 +1,44 @@
+# Design notes
+
+Each entry is a failure met while the circuit was built, with its cause and its fix. Figures come from the schematic at the typical corner unless an entry names another corner, and from the tone or step bench run through `signoff sim` unless an entry names another run.
+
+## The transconductor gates sat at 17 mV
+
+The first tone run gave a wanted tone of 0.2 nV, which the measurement script refused as under its floor. The bias cell had a `vbias` port that no device reached, so the pair's gates floated to the substrate and the pair carried no current. The fix is an rppd filter from the replica's gate (the iref pin) to `vbias`, with a cap_cmim to vss. It also keeps the pin's noise off the pair.
+
+## The operating point had every switch off
+
+At t = 0 both LO1 phases were low and both phases of each LO2 pair were high, because each pulse source started in its inactive level. The operating point therefore had no current in the quad or in any output branch, and the 50 ns settle began from a dead circuit. Each LO source in the testbench now starts in the state its waveform has at t = 0 (lo1n and lo2ip high, lo1p, lo2in and lo2qp low, lo2qn high), so one switch of every pair conducts at the operating point.
+
+## The high-range gain misses 16 dB
+
+The limit is at least 16 dB at every corner. Three sizings have been tried, and the row stays on the pending list with its best figure.
+
+| attempt | sizing | gain at tt | worst corner |
+|---|---|---|---|
+| 1 | pair 48/0.13 with 25 ohm, units 20/0.25, LO2 switches 24/0.13 with the well at vdd, low-range capacitance from 20 mirror units parked at vcm | 6.9 dB | not run |
+| 2 | pair 96/0.3 with 25 ohm, units 16/0.25, switches 64/0.13 with the well on their sources, low-range capacitance as a cap_cmim | 9.8 dB | 7.6 dB at ss_hot (full run) |
+| 3 | pair 144/0.3 with 5 ohm, units 12/0.18, switches 48/0.13, quad 8/0.13, 1 kohm loads | 13.3 dB | 10.9 dB at ss_hot |
+
+Attempts 2 and 3 were explored with single tone runs at tt (about 25 sizings), then checked at every corner. The losses of attempt 3, split by probing the branch currents in a tone run at tt, are these:
+
+- Conversion by two square-wave commutations, (2/pi)^2, costs 7.9 dB, as the plan expects.
+- The IF node is the main loss. The diode carries a quarter of the IF DC, so its gm is only 1.14 mS, while the nine gates, the eight output units' gate-drain capacitance (about 40 percent of a unit's gate capacitance in this PDK, multiplied by the finger node's swing) and the quad put the node's pole near 0.47 GHz. About 40 percent of the IF current goes into the node's capacitance and its other conductances instead of the diode.
+- The output units' and bypass units' drain conductance lowers the mirror ratio from 4 to about 3.6, and the finger conductance and switch capacitance lower the 1 kohm load to an effective 0.74 kohm.
+- The quad's source node swings more than the RF input, because the quad looks into the IF node's impedance, so its capacitance takes about 1 dB of the RF current.
+
+Raising I_IF to 0.9 mA, which the plan allows, gained under 0.3 dB in two runs (attempts 2 and 3) while it raised the supply power to 6.3 mW, so I_IF stays at 0.6 mA. Units at L = 0.13 um gave no more than L = 0.18 um, because their drain conductance loads the outputs. Wider LO2 switches lost gain, because their capacitance on the finger node adds to the output units' Miller capacitance.
+
+Note that the pair now has 5 ohm of degeneration. Its third-order intercept must be checked by the model when the model is built, since the IIP3 row is binding.
+
+## The low-range capacitance loaded the high range
+
+The plan builds the low-range capacitance from mirror units. Twenty units with their channel parked at vcm in the high range, so nominally off, still cost 1.7 dB of high-range gain in attempt 1, because a PMOS with its gate at the IF node and its channel at 0.6 V keeps a large depletion and overlap capacitance. The capacitance is now a cap_cmim whose bottom plate is grounded by an NMOS (Ron of 10 ohm at typical, 12 ohm at ss_cold) in the low range and floats in the high range. The cost is tracking: the step follows the cap_cmim's corners rather than the units' gate capacitance. The step bench gives 12.1 to 12.6 dB over the four corners with a 39 um square capacitor (schematic, single step runs per corner).
+
+## The range switch misses its 30 ps budget
+
+The low-range transmission gate (4/0.13 and 8/0.13) has about 1 kohm of on-resistance at typical and 6 kohm at ss_cold at the IF node's voltage (operating point of one gate at 0.57 V). With the three bypass gates that is 60 ps at typical and about 370 ps at ss_cold, against a budget of 30 ps. A gate wide enough for 30 ps at ss_cold would add about 80 fF to each IF node in the high range. The gain step row holds at every corner, so the gate was left as it is, and the budget is recorded as missed in the design review.
+
+## The degeneration resistor exceeded the kit's current density
+
+A 2 um wide rsil carrying 0.55 mA made the resistor model warn that its current density was over its limit. The degeneration resistors are now 6 um wide, under the kit's limit at 0.6 mA.
