@@ -16,9 +16,12 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 # Typical corner, both ranges, no mismatch
+# Both benches run even when a row is missed, and the exit code says whether any was.
 sim: $(VENV)/ready
-	signoff sim signoff/downmix.toml tone --corner tt --samples 0
-	signoff sim signoff/downmix.toml step --corner tt
+	@status=0; \
+	signoff sim signoff/downmix.toml tone --corner tt --samples 0 || status=$$?; \
+	signoff sim signoff/downmix.toml step --corner tt || status=$$?; \
+	exit $$status
 
 # Measurement tests
 test: $(VENV)/ready

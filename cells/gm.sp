@@ -2,7 +2,7 @@
 .subckt gm rfp rfn gdp gdn tail vbias vss
 
 * input pair
-* 12 fingers of 12 um hold gm/Id near 15 at 0.6 mA. L of 0.3 um rather
+* 12 fingers of 12 um hold gm/Id near 16 at 0.6 mA. L of 0.3 um rather
 * than the minimum keeps the drain conductance well under the IF node's, which
 * would otherwise take a third of the signal current.
 xmp gdp rfp sp vss sg13_lv_nmos w=144u l=0.3u ng=12

@@ -7,6 +7,7 @@ ltank tail coil 8n
 rtank coil vss 15.3
 
 * tuning capacitor
-* resonates at 2.44 GHz with the tail's own 40 fF of junctions and wiring
-xctank tail vss cap_cmim w=17.6u l=17.6u
+* Sized by an AC sweep of the tail node, to resonate at 2.44 GHz with the
+* pair's source junctions and wiring.
+xctank tail vss cap_cmim w=17.2u l=17.2u
 .ends tank

@@ -27,7 +27,7 @@ Attempts 2 and 3 were explored with single tone runs at tt (about 25 sizings), t
 - The output units' and bypass units' drain conductance lowers the mirror ratio from 4 to about 3.6, and the finger conductance and switch capacitance lower the 1 kohm load to an effective 0.74 kohm.
 - The quad's source node swings more than the RF input, because the quad looks into the IF node's impedance, so its capacitance takes about 1 dB of the RF current.
 
-Raising I_IF to 0.9 mA, which the plan allows, gained under 0.3 dB in two runs (attempts 2 and 3) while it raised the supply power to 6.3 mW, so I_IF stays at 0.6 mA. Units at L = 0.13 um gave no more than L = 0.18 um, because their drain conductance loads the outputs. Wider LO2 switches lost gain, because their capacitance on the finger node adds to the output units' Miller capacitance.
+Raising I_IF to 0.9 mA, which the plan allows, gained 0.25 dB on the sizing of attempt 2 and lost 0.2 dB on that of attempt 3, while it raised the supply power to 6.3 mW, so I_IF stays at 0.6 mA. Units at L = 0.13 um gave no more than L = 0.18 um, because their drain conductance loads the outputs. Wider LO2 switches lost gain, because their capacitance on the finger node adds to the output units' Miller capacitance.
 
 Note that the pair now has 5 ohm of degeneration. Its third-order intercept must be checked by the model when the model is built, since the IIP3 row is binding.
 
