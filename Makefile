@@ -21,6 +21,7 @@ sim: $(VENV)/ready
 	@status=0; \
 	signoff sim signoff/downmix.toml tone --corner tt --samples 0 || status=$$?; \
 	signoff sim signoff/downmix.toml step --corner tt || status=$$?; \
+	signoff sim signoff/downmix.toml ifpole --corner tt --at hi=1,0 || status=$$?; \
 	exit $$status
 
 # Measurement tests

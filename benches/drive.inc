@@ -17,8 +17,8 @@ vhi hi 0 {hi*vdd}
 iref vdd iref 50u
 
 * RF source, 50 ohm a side, ac-coupled
-vrfp srcp 0 sin(0 {arf} {frf} 0 0 0)
-vrfn srcn 0 sin(0 {arf} {frf} 0 0 180)
+vrfp srcp 0 sin(0 {arf} {frf} 0 0 0) ac 0.5
+vrfn srcn 0 sin(0 {arf} {frf} 0 0 180) ac 0.5 180
 rsp srcp cpp 50
 rsn srcn cpn 50
 csp cpp rfp 20p

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who were given only the requirements and the plan. They worked concrete cases through it by hand and reported the faults that they could show. A second reading of the plan added one more case. This page keeps each finding with the fix that was taken and the test or run that covers it. Unless a row says otherwise, a figure comes from the schematic in the ``signoff run`` of ``make check`` (SIGNOFF OPEN, 885 s on 8 cores), at the corner that the row names.
+The plan was reviewed before design work by reviewers who had no part in it and who were given only the requirements and the plan. They worked concrete cases through it by hand and reported the faults that they could show. A second reading of the plan added one more case. This page keeps each finding with the fix that was taken and the test or run that covers it. Unless a row says otherwise, a figure comes from the schematic in the ``signoff run`` of ``make check`` (SIGNOFF OPEN, 926 s on 8 cores), at the corner that the row names.
 
 The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C).
 
@@ -29,7 +29,7 @@ Findings
      - serious
      - Q leads I at LO2 by one LO1 period, so the wanted tone is at +10 MHz with Q lagging I by 90 degrees.
      - Measurement tests (a Q-lagging pair is the wanted sideband, a Q-leading pair the image). One tone run at 2.39 GHz at tt, read with the measurement script's own functions.
-     - The 2.39 GHz image landed at -10 MHz of I + jQ, with the +10 MHz part 102 dB below it. Image rejection of the 2.41 GHz tone is at least 90.9 dB at every corner in both ranges.
+     - The 2.39 GHz image landed at -10 MHz of I + jQ, with the +10 MHz part 102 dB below it. Image rejection of the 2.41 GHz tone is at least 98.5 dB at every corner in both ranges.
    * - 3
      - The IF pole and the I/Q gain row excluded each other, and the gain failed at typical.
      - serious
@@ -65,7 +65,7 @@ Findings
      - minor
      - 50 ns settle from the operating point and a 10 ps maximum step. No planted fault is aimed at a sampled row.
      - CI time, printed at the end of ``.ci/run``.
-     - One tone run takes 56 s on one thread. ``make check`` took 885 s on 8 cores.
+     - One tone run takes 56 s on one thread. ``make check`` took 926 s on 8 cores.
    * - 9
      - A configuration of kind models runs no DRC or LVS.
      - minor
@@ -122,10 +122,10 @@ The first numbers of the trade between the IF pole and the matching, at tt with 
      - Source
    * - IF pole at the diode node, high range
      - 0.47 GHz (3.2 dB lost at 490 MHz)
-     - AC analysis of the whole circuit with the LOs held in one state, RF pins to IF nodes
+     - ifpole bench (``make``), an AC sweep of the whole circuit with the LOs held in their t = 0 state, RF pins to IF nodes
    * - IF pole at the diode node, low range
      - 0.31 GHz
-     - the same AC analysis
+     - ifpole bench
    * - High-range gain
      - 13.3 dB
      - tone bench

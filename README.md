@@ -13,12 +13,12 @@ The circuit is hand-written SPICE on the PDK's sg13_lv devices, one subcircuit a
 
 ## Results
 
-Every figure below comes from the schematic, in the run of `make check` (that is, `signoff run signoff/downmix.toml`) on the commit that carries this table. A range is selected by the `hi` pin (1: N = 4, 0: N = 1). Rows with samples use 30 fixed mismatch seeds at the typical corner.
+Every figure below comes from the schematic, in a run of `make check` (that is, `signoff run signoff/downmix.toml`) on the circuit as committed here. A range is selected by the `hi` pin (1: N = 4, 0: N = 1). Rows with samples use 30 fixed mismatch seeds at the typical corner.
 
 | row | limit | worst figure | where | source | status |
 |---|---|---|---|---|---|
 | function_tt: image rejection at tt, both ranges | at least 20 dB | 101.7 dB | tt, high range | schematic | met |
-| function: image rejection at every corner, both ranges | at least 20 dB | 90.9 dB | ff_cold, low range | schematic | met |
+| function: image rejection at every corner, both ranges | at least 20 dB | 98.5 dB | ff_cold, low range | schematic | met |
 | gain: conversion gain, RF pins to differential I, high range | at least 16 dB | 10.9 dB (13.3 dB at tt, 12.8 dB at ss_cold, 14.6 dB at ff_cold) | ss_hot | schematic | missed, pending |
 | gain_step | 11 to 13 dB | 12.59 dB (12.10 dB at tt) | ss_hot | schematic | met |
 | offset_i: sigma of the I output offset | at most 8 mV | 0.94 mV | tt, high range | schematic | met |
@@ -33,16 +33,16 @@ Every figure below comes from the schematic, in the run of `make check` (that is
 
 Limits that are not met yet, and every part of the specification not built yet, are listed in `signoff/pending`, which `make check` prints at its end.
 
-The first numbers of the design's main trade, at the typical corner with I_IF = 0.59 mA per side and output units of 12/0.18 um (2.16 um^2 of gate):
+The first numbers of the design's main trade, from the schematic at the typical corner with I_IF = 0.59 mA per side and output units of 12/0.18 um (2.16 um^2 of gate):
 
 | quantity | value | source |
 |---|---|---|
-| IF pole at the diode node, high range | 0.47 GHz | AC analysis with the LOs held in one state |
+| IF pole at the diode node, high range | 0.47 GHz (3.2 dB lost at 490 MHz) | ifpole bench, in `make` |
 | high-range gain | 13.3 dB | tone bench |
 | gain step | 12.10 dB | step bench |
 | I/Q gain mismatch, mean plus or minus 3 sigma | 0.059 dB (high), 0.064 dB (low) | tone bench, 30 samples |
 
-The tone bench also gives the headroom figures at every corner, in the high range:
+The same run's tone bench gives these headroom figures on the schematic at every corner, in the high range:
 
 | corner | output DC | least transconductor drain voltage | least finger source-drain voltage |
 |---|---|---|---|
@@ -75,10 +75,10 @@ Two commands do everything on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make` | simulates the tone bench in both ranges and the step bench at the typical corner, without mismatch, and prints the figures. It exits non-zero while one of their rows is missed, as the gain row is now. |
+| `make` | simulates the tone bench in both ranges, the step bench and the IF pole bench at the typical corner, without mismatch, and prints the figures. It exits non-zero while one of their rows is missed, as the gain row is now. |
 | `make check` | runs the measurement tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` |
 
-`.ci/run` installs the system packages it needs, calls `make check` and prints how long it took. One tone run takes 56 s on one thread, and `.ci/run` took 885 s on 8 cores, nearly all of it in `signoff run`.
+`.ci/run` installs the system packages it needs, calls `make check` and prints how long it took. One tone run takes 56 s on one thread, and `.ci/run` took 926 s on 8 cores, nearly all of it in `signoff run`.
 
 ## Testbenches
 
@@ -88,6 +88,7 @@ The testbenches are plain ngspice decks in `benches/` that include `cells/downmi
 |---|---|---|
 | tone | one range, set by `.param hi` | gain_db, gain_q_db, irr_db, iq_gain_db, iq_phase_deg, offset_i_mv, offset_q_mv, power_mw, out_dc_v, min_gm_drain_v, min_finger_vsd_v |
 | step | both ranges in one deck | gain_high_db, gain_low_db, step_db |
+| ifpole | an AC sweep with the LOs held in their t = 0 state, one range | if_pole_ghz (the -3 dB point of RF pins to IF nodes), if_loss_490_db |
 
 `benches/measure.py` reads the raw files and prints the figures. The gain is the 10 MHz amplitude of the differential I output over the 2.41 GHz amplitude of the differential voltage at the RF pins. The wanted tone is at +10 MHz of I + jQ, with Q lagging I by 90 degrees. The phase error is the phase of I minus the phase of Q minus 90 degrees, wrapped into [-180, 180). A run whose wanted tone is under 1 mV, or whose raw file is missing, short or unreadable, prints no figure and fails.
 

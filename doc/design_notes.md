@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while the circuit was built, with its cause and its fix. Figures come from the schematic at the typical corner unless an entry names another corner, and from the tone or step bench run through `signoff sim` unless an entry names another run.
+Each entry is a failure met while the circuit was built, with its cause and its fix. Figures come from the schematic at the typical corner unless an entry names another corner. They come from the tone or step bench, run through `signoff sim` or by ngspice directly on the same deck, unless an entry names another run.
 
 ## The transconductor gates sat at 17 mV
 
