@@ -9,13 +9,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: sim
 
-# Python environment
+# Make the Python environment
 $(VENV)/ready: requirements.txt
 	$(PYTHON_BOOT) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --no-cache-dir -r requirements.txt
 	touch $@
 
-# Typical corner, both ranges, no mismatch
+# Simulate the typical corner in both ranges, without mismatch
 # Both benches run even when a row is missed, and the exit code says whether any was.
 sim: $(VENV)/ready
 	@status=0; \
@@ -24,11 +24,11 @@ sim: $(VENV)/ready
 	signoff sim signoff/downmix.toml ifpole --corner tt --at hi=1,0 || status=$$?; \
 	exit $$status
 
-# Measurement tests
+# Run the measurement tests
 test: $(VENV)/ready
 	$(PYTHON) -m pytest -v tests
 
-# Every configuration, then the open items
+# Sign off every configuration, then list the open items
 signoff: $(VENV)/ready
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \

@@ -7,7 +7,7 @@ Range step bench of the downconversion mixer
 .control
 set num_threads=1
 
-* high range
+* Run the high range
 tran 5p 150n 0 10p
 let rf_p = v(rfp)
 let rf_n = v(rfn)
@@ -15,7 +15,7 @@ let bb_ip = v(bbip)
 let bb_in = v(bbin)
 write step_high.raw rf_p rf_n bb_ip bb_in
 
-* low range
+* Switch to the low range and run again
 alterparam hi = 0
 reset
 tran 5p 150n 0 10p

@@ -7,7 +7,7 @@ Tone bench of the downconversion mixer
 
 .control
 set num_threads=1
-* settle 50 ns, then one 100 ns window
+* Settle 50 ns, then record one 100 ns window
 tran 5p 150n 0 10p
 let rf_p = v(rfp)
 let rf_n = v(rfn)
