@@ -16,7 +16,7 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 # Simulate the typical corner in both ranges, without mismatch
-# Both benches run even when a row is missed, and the exit code says whether any was.
+# Every bench runs even when a row is missed, and the exit code says whether any was.
 sim: $(VENV)/ready
 	@status=0; \
 	signoff sim signoff/downmix.toml tone --corner tt --samples 0 || status=$$?; \
