@@ -32,12 +32,14 @@ vlo1n l1n 0 pulse({vdd} 0 40p 50p 50p {t1/2-90p} {t1})
 rlo1p l1p lo1p 50
 rlo1n l1n lo1n 50
 
-* LO2, each pair overlapping low by 40 ps, Q leading I by one LO1 period
-* Falling edges start 30 ps and rising edges 70 ps after an LO1 rising edge.
-vlo2ip l2ip 0 pulse({vdd} 0 30p 80p 80p {2*t1-40p} {t2})
-vlo2in l2in 0 pulse(0 {vdd} 70p 80p 80p {2*t1-120p} {t2})
-vlo2qp l2qp 0 pulse(0 {vdd} {t1+70p} 80p 80p {2*t1-120p} {t2})
-vlo2qn l2qn 0 pulse({vdd} 0 {t1+30p} 80p 80p {2*t1-40p} {t2})
+* LO2, four phases of 25 percent in the order lo2ip, lo2qn, lo2in, lo2qp
+* Each phase falls 30 ps after an LO1 rising edge and rises 70 ps after the
+* next one, so consecutive phases overlap low by 40 ps. lo2qp starts low, so
+* the operating point has one switch of each finger on.
+vlo2ip l2ip 0 pulse({vdd} 0 30p 80p 80p {t1-40p} {t2})
+vlo2qn l2qn 0 pulse({vdd} 0 {t1+30p} 80p 80p {t1-40p} {t2})
+vlo2in l2in 0 pulse({vdd} 0 {2*t1+30p} 80p 80p {t1-40p} {t2})
+vlo2qp l2qp 0 pulse(0 {vdd} 70p 80p 80p {3*t1-120p} {t2})
 rlo2ip l2ip lo2ip 50
 rlo2in l2in lo2in 50
 rlo2qp l2qp lo2qp 50
@@ -54,4 +56,4 @@ rbqp bbqp 0 10k
 rbqn bbqn 0 10k
 
 .save v(rfp) v(rfn) v(bbip) v(bbin) v(bbqp) v(bbqn) v(vdd) i(vsup)
-.save v(xdut.gdp) v(xdut.gdn) v(xdut.xcore.fip) v(xdut.xcore.fin) v(xdut.xcore.fqp) v(xdut.xcore.fqn)
+.save v(xdut.gdp) v(xdut.gdn) v(xdut.xcore.fp) v(xdut.xcore.fn)

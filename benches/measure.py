@@ -22,7 +22,7 @@ FLOOR_V = 1e-3
 PHASE_LOW = -180.0
 
 TONE_VECTORS = ["rf_p", "rf_n", "bb_ip", "bb_in", "bb_qp", "bb_qn", "vdd_v", "idd",
-                "gd_p", "gd_n", "f_ip", "f_in", "f_qp", "f_qn"]
+                "gd_p", "gd_n", "f_p", "f_n"]
 STEP_VECTORS = ["rf_p", "rf_n", "bb_ip", "bb_in"]
 
 USAGE = """usage: measure.py tone [RAWFILE]
@@ -99,7 +99,7 @@ def tone(path):
     # Minima on the raw samples inside the window
     late = time >= grid[0]
     vdd = raw["vdd_v"][late]
-    fingers = [vdd - raw[name][late] for name in ("f_ip", "f_in", "f_qp", "f_qn")]
+    fingers = [vdd - raw[name][late] for name in ("f_p", "f_n")]
 
     gain_i = db(abs(a_i) / abs(a_rf))
     gain_q = db(abs(a_q) / abs(a_rf))

@@ -19,10 +19,8 @@ let vdd_v = v(vdd)
 let idd = -i(vsup)
 let gd_p = v(xdut.gdp)
 let gd_n = v(xdut.gdn)
-let f_ip = v(xdut.xcore.fip)
-let f_in = v(xdut.xcore.fin)
-let f_qp = v(xdut.xcore.fqp)
-let f_qn = v(xdut.xcore.fqn)
-write tone.raw rf_p rf_n bb_ip bb_in bb_qp bb_qn vdd_v idd gd_p gd_n f_ip f_in f_qp f_qn
+let f_p = v(xdut.xcore.fp)
+let f_n = v(xdut.xcore.fn)
+write tone.raw rf_p rf_n bb_ip bb_in bb_qp bb_qn vdd_v idd gd_p gd_n f_p f_n
 .endc
 .end
