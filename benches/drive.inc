@@ -17,8 +17,13 @@ vhi hi 0 {hi*vdd}
 iref vdd iref 50u
 
 * RF source, 50 ohm a side, ac-coupled
-vrfp srcp 0 sin(0 {arf} {frf} 0 0 0) ac 0.5
-vrfn srcn 0 sin(0 {arf} {frf} 0 0 180) ac 0.5 180
+* The second tone is off unless a deck sets arf2 after this file.
+.param frf2 = 2.43g
+.param arf2 = 0
+vrfp srcp tonep sin(0 {arf} {frf} 0 0 0) ac 0.5
+vrfn srcn tonen sin(0 {arf} {frf} 0 0 180) ac 0.5 180
+vrf2p tonep 0 sin(0 {arf2} {frf2} 0 0 0)
+vrf2n tonen 0 sin(0 {arf2} {frf2} 0 0 180)
 rsp srcp cpp 50
 rsn srcn cpn 50
 csp cpp rfp 20p
@@ -55,5 +60,5 @@ rbin bbin 0 10k
 rbqp bbqp 0 10k
 rbqn bbqn 0 10k
 
-.save v(rfp) v(rfn) v(bbip) v(bbin) v(bbqp) v(bbqn) v(vdd) i(vsup)
+.save v(srcp) v(srcn) v(rfp) v(rfn) v(bbip) v(bbin) v(bbqp) v(bbqn) v(vdd) i(vsup)
 .save v(xdut.gdp) v(xdut.gdn) v(xdut.xcore.fp) v(xdut.xcore.fn)

@@ -13,6 +13,15 @@ STEP = 1e-12
 F_RF = 2.41e9
 F_BB = 10e6
 
+# Two-tone plan: tones at 2.41 and 2.43 GHz land at +10 and +30 MHz of
+# I + jQ, their IM3 products at 2.39 and 2.45 GHz at -10 and +50 MHz
+F_RF2 = 2.43e9
+F_BB2 = 30e6
+F_IM3_HIGH = 50e6
+
+# Differential source resistance, for the available power
+R_SOURCE = 100.0
+
 # Least amplitude of the wanted tone (I + jQ at +10 MHz). A run under it
 # fails, because gain, image rejection and I/Q figures read from noise mean
 # nothing.
@@ -24,11 +33,12 @@ PHASE_LOW = -180.0
 TONE_VECTORS = ["rf_p", "rf_n", "bb_ip", "bb_in", "bb_qp", "bb_qn", "vdd_v", "idd",
                 "gd_p", "gd_n", "f_p", "f_n"]
 STEP_VECTORS = ["rf_p", "rf_n", "bb_ip", "bb_in"]
+TWOTONE_VECTORS = ["src_p", "src_n", "bb_ip", "bb_in", "bb_qp", "bb_qn"]
 
 USAGE = """usage: measure.py tone [RAWFILE]
        measure.py step [RAW_HIGH RAW_LOW]
-Without files, tone reads $SIGNOFF_DIR/tone.raw and step reads
-$SIGNOFF_DIR/step_high.raw and $SIGNOFF_DIR/step_low.raw."""
+       measure.py twotone [RAW_LOW RAW_HIGH]
+Without files, each reads its bench's raw files from $SIGNOFF_DIR."""
 
 
 def load(path, names):
@@ -135,7 +145,72 @@ def step(high, low):
     return {"gain_high_db": gain_high, "gain_low_db": gain_low, "step_db": gain_high - gain_low}
 
 
-BENCHES = {"tone": (tone, ["tone.raw"]), "step": (step, ["step_high.raw", "step_low.raw"])}
+def complex_baseband(grid, i, q, freq):
+    """Amplitude of I + jQ at +freq (negative freq for the other side)."""
+    a_i = dft(grid, i, abs(freq))
+    a_q = dft(grid, q, abs(freq))
+    if freq < 0:
+        a_i, a_q = np.conj(a_i), np.conj(a_q)
+    return (a_i + 1j * a_q) / 2
+
+
+def dbm_available(amplitude):
+    """Available power of a differential source of open-circuit amplitude."""
+    return 10 * np.log10(abs(amplitude) ** 2 / (8 * R_SOURCE) / 1e-3)
+
+
+def twotone_level(path):
+    time, raw = load(path, TWOTONE_VECTORS)
+    grid, wave = resample(time, raw)
+
+    # Input power of each tone
+    source = wave["src_p"] - wave["src_n"]
+    p_in = (dbm_available(dft(grid, source, F_RF)) + dbm_available(dft(grid, source, F_RF2))) / 2
+
+    # Tones and products at baseband
+    i = wave["bb_ip"] - wave["bb_in"]
+    q = wave["bb_qp"] - wave["bb_qn"]
+    tone1 = abs(complex_baseband(grid, i, q, F_BB))
+    tone2 = abs(complex_baseband(grid, i, q, F_BB2))
+    im3_low = abs(complex_baseband(grid, i, q, -F_BB))
+    im3_high = abs(complex_baseband(grid, i, q, F_IM3_HIGH))
+    if min(tone1, tone2) < FLOOR_V:
+        raise ValueError(f"{path}: a wanted tone of {min(tone1, tone2) * 1e3:.3g} mV is under "
+                         f"the {FLOOR_V * 1e3:g} mV floor")
+
+    # Refer the upper product through the output pole, fitted to the two tones
+    ratio = (tone1 / tone2) ** 2
+    if ratio > 1 + 1e-9:
+        pole = np.sqrt((F_BB2 ** 2 - ratio * F_BB ** 2) / (ratio - 1))
+        tone2_at_im3 = tone2 * np.sqrt((1 + (F_BB2 / pole) ** 2) / (1 + (F_IM3_HIGH / pole) ** 2))
+    else:
+        tone2_at_im3 = tone2
+    return {
+        "p_in_dbm": p_in,
+        "iip3_low_dbm": p_in + db(tone1 / im3_low) / 2,
+        "iip3_high_dbm": p_in + db(tone2_at_im3 / im3_high) / 2,
+        "im3_low_dbv": db(im3_low),
+        "im3_high_dbv": db(im3_high),
+    }
+
+
+def twotone(low, high):
+    weak = twotone_level(low)
+    strong = twotone_level(high)
+    step_db = strong["p_in_dbm"] - weak["p_in_dbm"]
+    if step_db < 1:
+        raise ValueError(f"{high}: input only {step_db:.3g} dB above {low}")
+    figures = {}
+    for level, values in (("low", weak), ("high", strong)):
+        for name, value in values.items():
+            figures[f"{name}_{level}"] = value
+    figures["slope_low"] = (strong["im3_low_dbv"] - weak["im3_low_dbv"]) / step_db
+    figures["slope_high"] = (strong["im3_high_dbv"] - weak["im3_high_dbv"]) / step_db
+    return figures
+
+
+BENCHES = {"tone": (tone, ["tone.raw"]), "step": (step, ["step_high.raw", "step_low.raw"]),
+           "twotone": (twotone, ["twotone_low.raw", "twotone_high.raw"])}
 
 
 def main(args):
