@@ -4,8 +4,11 @@ PYTHON_BOOT ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS := tt,ss_cold,ss_hot,ff_cold
+CROSSED := ff_hot_low,ff_hot_low_wcs,ss_cold_bcs,ss_hot_bcs,ff_cold_wcs,ss_cold_high,sf_hot_low,fs_cold_low
+JOBS ?= $(shell nproc)
 
-.PHONY: all sim test signoff check clean
+.PHONY: all sim test signoff check twotone mismatch startup crossed clean
 
 all: sim
 
@@ -19,9 +22,9 @@ $(VENV)/ready: requirements.txt
 # Every bench runs even when a row is missed, and the exit code says whether any was.
 sim: $(VENV)/ready
 	@status=0; \
-	signoff sim signoff/downmix.toml tone --corner tt --samples 0 || status=$$?; \
-	signoff sim signoff/downmix.toml step --corner tt || status=$$?; \
-	signoff sim signoff/downmix.toml ifpole --corner tt --at hi=1,0 || status=$$?; \
+	signoff sim signoff/downmix.toml tone --corner tt --samples 0 --at hi=1,0 -j $(JOBS) --out build/sim/tone || status=$$?; \
+	signoff sim signoff/downmix.toml step --corner tt --out build/sim/step || status=$$?; \
+	signoff sim signoff/downmix.toml ifpole --corner tt --at hi=1,0 --out build/sim/ifpole || status=$$?; \
 	exit $$status
 
 # Run the measurement tests
@@ -29,15 +32,34 @@ test: $(VENV)/ready
 	$(PYTHON) -m pytest -v tests
 
 # Sign off every configuration, then list the open items
+# The list is printed whether or not a run failed, and a failed run still fails.
 signoff: $(VENV)/ready
-	@for config in $(CONFIGS); do \
+	@status=0; \
+	for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
-	done
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	  signoff run $$config || { status=1; break; }; \
+	done; \
+	echo "Open items (signoff/pending):"; \
+	cat signoff/pending; \
+	exit $$status
 
 check: test signoff
+
+# Run the two-tone at -45 and -40 dBm per tone, high range, every corner
+twotone: $(VENV)/ready
+	signoff sim signoff/downmix.toml twotone --corner $(CORNERS) -j $(JOBS) --out build/twotone
+
+# Run the 30-seed tone bench in both ranges at every corner
+mismatch: $(VENV)/ready
+	signoff sim signoff/downmix.toml tone --corner $(CORNERS) --samples 30 --at hi=1,0 -j $(JOBS) --out build/mismatch
+
+# Ramp the supply from 0 in 1 us and compare with a run from the operating point
+startup: $(VENV)/ready
+	signoff sim signoff/downmix.toml startup --corner $(CORNERS) -j $(JOBS) --out build/startup
+
+# Run the shortest benches at the crossed corners
+crossed: $(VENV)/ready
+	signoff sim benches/crossed.toml tone step ifpole --corner $(CROSSED) --samples 0 --at hi=1 -j $(JOBS) --out build/crossed
 
 clean:
 	rm -rf build $(VENV)

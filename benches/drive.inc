@@ -12,7 +12,10 @@
 xdut vdd 0 rfp rfn lo1p lo1n lo2ip lo2in lo2qp lo2qn hi iref bbip bbin bbqp bbqn downmix
 
 * supply, range and reference
-vsup vdd 0 {vdd}
+* The supply ramps from vstart times vdd to vdd over the first tramp.
+.param vstart = 1
+.param tramp = 1u
+vsup vdd 0 pwl(0 {vstart*vdd} {tramp} {vdd})
 vhi hi 0 {hi*vdd}
 iref vdd iref 50u
 

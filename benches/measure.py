@@ -33,11 +33,13 @@ PHASE_LOW = -180.0
 TONE_VECTORS = ["rf_p", "rf_n", "bb_ip", "bb_in", "bb_qp", "bb_qn", "vdd_v", "idd",
                 "gd_p", "gd_n", "f_p", "f_n"]
 STEP_VECTORS = ["rf_p", "rf_n", "bb_ip", "bb_in"]
+STARTUP_VECTORS = ["rf_p", "rf_n", "bb_ip", "bb_in", "bb_qp", "bb_qn"]
 TWOTONE_VECTORS = ["src_p", "src_n", "bb_ip", "bb_in", "bb_qp", "bb_qn"]
 
 USAGE = """usage: measure.py tone [RAWFILE]
        measure.py step [RAW_HIGH RAW_LOW]
        measure.py twotone [RAW_LOW RAW_HIGH]
+       measure.py startup [RAW_OP RAW_RAMP]
 Without files, each reads its bench's raw files from $SIGNOFF_DIR."""
 
 
@@ -209,8 +211,28 @@ def twotone(low, high):
     return figures
 
 
+def gain_and_dc(path):
+    time, raw = load(path, STARTUP_VECTORS)
+    grid, wave = resample(time, raw)
+    a_rf = dft(grid, wave["rf_p"] - wave["rf_n"], F_RF)
+    a_i = dft(grid, wave["bb_ip"] - wave["bb_in"], F_BB)
+    if abs(a_i) < FLOOR_V:
+        raise ValueError(f"{path}: I tone of {abs(a_i) * 1e3:.3g} mV is under the "
+                         f"{FLOOR_V * 1e3:g} mV floor")
+    out_dc = np.mean((wave["bb_ip"] + wave["bb_in"] + wave["bb_qp"] + wave["bb_qn"]) / 4)
+    return db(abs(a_i) / abs(a_rf)), out_dc
+
+
+def startup(from_op, from_ramp):
+    gain_op, dc_op = gain_and_dc(from_op)
+    gain_ramp, dc_ramp = gain_and_dc(from_ramp)
+    return {"gain_op_db": gain_op, "gain_ramp_db": gain_ramp, "gain_shift_db": gain_ramp - gain_op,
+            "out_dc_op_v": dc_op, "out_dc_ramp_v": dc_ramp, "out_dc_shift_mv": (dc_ramp - dc_op) * 1e3}
+
+
 BENCHES = {"tone": (tone, ["tone.raw"]), "step": (step, ["step_high.raw", "step_low.raw"]),
-           "twotone": (twotone, ["twotone_low.raw", "twotone_high.raw"])}
+           "twotone": (twotone, ["twotone_low.raw", "twotone_high.raw"]),
+           "startup": (startup, ["startup_op.raw", "startup_ramp.raw"])}
 
 
 def main(args):
