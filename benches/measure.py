@@ -22,16 +22,22 @@ F_IM3_HIGH = 50e6
 # Differential source resistance, for the available power
 R_SOURCE = 100.0
 
-# Least amplitude of the wanted tone (I + jQ at +10 MHz). A run under it
-# fails, because gain, image rejection and I/Q figures read from noise mean
-# nothing.
+# Least amplitude of the wanted tone (I + jQ at +10 MHz), and of each source
+# tone of a two-tone run. A run under it fails, because figures read from
+# noise mean nothing.
 FLOOR_V = 1e-3
 
 # iq_phase_deg is wrapped into [PHASE_LOW, PHASE_LOW + 360)
 PHASE_LOW = -180.0
 
-TONE_VECTORS = ["rf_p", "rf_n", "bb_ip", "bb_in", "bb_qp", "bb_qn", "vdd_v", "idd",
-                "gd_p", "gd_n", "f_p", "f_n"]
+# LO2 gates in the order they turn on, and the output that each finger's
+# switch on that gate drives
+LO2_GATES = ["lo2_ip", "lo2_qn", "lo2_in", "lo2_qp"]
+SWITCH_DRAINS = {"f_p": ["bb_ip", "bb_qn", "bb_in", "bb_qp"],
+                 "f_n": ["bb_in", "bb_qp", "bb_ip", "bb_qn"]}
+
+TONE_VECTORS = ["src_p", "src_n", "rf_p", "rf_n", "bb_ip", "bb_in", "bb_qp", "bb_qn", "vdd_v", "idd",
+                "gd_p", "gd_n", "f_p", "f_n", "vth_sw"] + LO2_GATES
 STEP_VECTORS = ["rf_p", "rf_n", "bb_ip", "bb_in"]
 TWOTONE_VECTORS = ["src_p", "src_n", "bb_ip", "bb_in", "bb_qp", "bb_qn"]
 
@@ -44,12 +50,22 @@ Without files, each reads its bench's raw files from $SIGNOFF_DIR."""
 def load(path, names):
     if not os.path.isfile(path):
         raise ValueError(f"{path}: no such file")
+
+    # Check the title line, because spicelib reads an empty file as one
+    # without vectors
+    with open(path, "rb") as file:
+        head = file.read(12)
+    if not (head.startswith(b"Title:") or head.startswith("Title:".encode("utf-16-le"))):
+        raise ValueError(f"{path}: empty or not a raw file")
+
     # Read every trace now, because spicelib otherwise finds a short file only
     # when a wave is first asked for
     try:
         raw = RawRead(path, traces_to_read="*", verbose=False)
     except Exception as error:
         raise ValueError(f"{path}: unreadable raw file ({error})") from None
+    if not raw.get_trace_names():
+        raise ValueError(f"{path}: empty or not a raw file")
 
     # Accept NAME, v(NAME) or i(NAME) in any case
     traces = {}
@@ -66,10 +82,11 @@ def load(path, names):
     return np.real(raw.get_wave(traces["time"])), waves
 
 
-def resample(time, waves):
+def resample(path, time, waves):
     """Uniform grid over the last WINDOW of the run, end point left out."""
     if time[-1] - time[0] < WINDOW * (1 - 1e-9):
-        raise ValueError(f"run of {time[-1] - time[0]:.4g} s is shorter than the {WINDOW:g} s window")
+        raise ValueError(f"{path}: run of {time[-1] - time[0]:.4g} s is shorter than the "
+                         f"{WINDOW:g} s window")
     grid = time[-1] - WINDOW + STEP * np.arange(round(WINDOW / STEP))
     return grid, {name: np.interp(grid, time, wave) for name, wave in waves.items()}
 
@@ -83,14 +100,23 @@ def db(ratio):
     return 20 * np.log10(ratio)
 
 
+def finite(path, figures):
+    bad = [name for name, value in figures.items() if not np.isfinite(value)]
+    if bad:
+        raise ValueError(f"{path}: not a finite number: {', '.join(bad)}")
+    return figures
+
+
 def tone(path):
     time, raw = load(path, TONE_VECTORS)
-    grid, wave = resample(time, raw)
+    grid, wave = resample(path, time, raw)
 
     # Differential signals
+    source = wave["src_p"] - wave["src_n"]
     rf = wave["rf_p"] - wave["rf_n"]
     i = wave["bb_ip"] - wave["bb_in"]
     q = wave["bb_qp"] - wave["bb_qn"]
+    a_source = dft(grid, source, F_RF)
     a_rf = dft(grid, rf, F_RF)
     a_i = dft(grid, i, F_BB)
     a_q = dft(grid, q, F_BB)
@@ -111,9 +137,21 @@ def tone(path):
     vdd = raw["vdd_v"][late]
     fingers = [vdd - raw[name][late] for name in ("f_p", "f_n")]
 
+    # Find the on switch of each finger at every sample, the one with the
+    # lowest gate, and its drain's margin to the threshold
+    gates = np.array([raw[name][late] for name in LO2_GATES])
+    on = np.argmin(gates, axis=0)[np.newaxis]
+    gate_on = np.take_along_axis(gates, on, axis=0)[0]
+    threshold = np.abs(raw["vth_sw"][late])
+    margins = []
+    for drains in SWITCH_DRAINS.values():
+        drain = np.array([raw[name][late] for name in drains])
+        drain_on = np.take_along_axis(drain, on, axis=0)[0]
+        margins.append(np.min(threshold - (drain_on - gate_on)))
+
     gain_i = db(abs(a_i) / abs(a_rf))
     gain_q = db(abs(a_q) / abs(a_rf))
-    return {
+    return finite(path, {
         "gain_db": gain_i,
         "gain_q_db": gain_q,
         "irr_db": db(abs(wanted) / abs(image)),
@@ -125,18 +163,20 @@ def tone(path):
         "out_dc_v": np.mean((wave["bb_ip"] + wave["bb_in"] + wave["bb_qp"] + wave["bb_qn"]) / 4),
         "min_gm_drain_v": min(raw["gd_p"][late].min(), raw["gd_n"][late].min()),
         "min_finger_vsd_v": min(finger.min() for finger in fingers),
-    }
+        "switch_margin_v": min(margins),
+        "input_loss_db": db(abs(a_source) / abs(a_rf)),
+    })
 
 
 def i_gain_db(path):
     time, raw = load(path, STEP_VECTORS)
-    grid, wave = resample(time, raw)
+    grid, wave = resample(path, time, raw)
     a_rf = dft(grid, wave["rf_p"] - wave["rf_n"], F_RF)
     a_i = dft(grid, wave["bb_ip"] - wave["bb_in"], F_BB)
     if abs(a_i) < FLOOR_V:
         raise ValueError(f"{path}: I tone of {abs(a_i) * 1e3:.3g} mV is under the "
                          f"{FLOOR_V * 1e3:g} mV floor")
-    return db(abs(a_i) / abs(a_rf))
+    return finite(path, {"gain_db": db(abs(a_i) / abs(a_rf))})["gain_db"]
 
 
 def step(high, low):
@@ -161,11 +201,15 @@ def dbm_available(amplitude):
 
 def twotone_level(path):
     time, raw = load(path, TWOTONE_VECTORS)
-    grid, wave = resample(time, raw)
+    grid, wave = resample(path, time, raw)
 
     # Input power of each tone
     source = wave["src_p"] - wave["src_n"]
-    p_in = (dbm_available(dft(grid, source, F_RF)) + dbm_available(dft(grid, source, F_RF2))) / 2
+    a_source = [abs(dft(grid, source, freq)) for freq in (F_RF, F_RF2)]
+    if min(a_source) < FLOOR_V:
+        raise ValueError(f"{path}: a source tone of {min(a_source) * 1e3:.3g} mV is under the "
+                         f"{FLOOR_V * 1e3:g} mV floor")
+    p_in = (dbm_available(a_source[0]) + dbm_available(a_source[1])) / 2
 
     # Tones and products at baseband
     i = wave["bb_ip"] - wave["bb_in"]
@@ -185,13 +229,13 @@ def twotone_level(path):
         tone2_at_im3 = tone2 * np.sqrt((1 + (F_BB2 / pole) ** 2) / (1 + (F_IM3_HIGH / pole) ** 2))
     else:
         tone2_at_im3 = tone2
-    return {
+    return finite(path, {
         "p_in_dbm": p_in,
         "iip3_low_dbm": p_in + db(tone1 / im3_low) / 2,
         "iip3_high_dbm": p_in + db(tone2_at_im3 / im3_high) / 2,
         "im3_low_dbv": db(im3_low),
         "im3_high_dbv": db(im3_high),
-    }
+    })
 
 
 def twotone(low, high):
@@ -232,9 +276,7 @@ def main(args):
     try:
         with np.errstate(all="ignore"):
             figures = bench(*paths)
-        bad = [name for name, value in figures.items() if not np.isfinite(value)]
-        if bad:
-            raise ValueError(f"not a finite number: {', '.join(bad)}")
+        finite(" and ".join(paths), figures)
     except ValueError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

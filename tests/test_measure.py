@@ -12,20 +12,25 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "measure.py"
-DECK = ROOT / "tests" / "cases" / "tone.sp"
+TONE_DECK = ROOT / "tests" / "cases" / "tone.sp"
+TWOTONE_DECK = ROOT / "tests" / "cases" / "twotone.sp"
 
-# Differential RF amplitude of the deck (rf_amp_p + rf_amp_n)
+# Differential RF amplitude of the tone deck (rf_amp_p + rf_amp_n)
 RF_AMP = 0.04
+
+# Two-tone deck: output pole, and tones ahead of it
+POLE = 40e6
+TONE_OUT = 0.2
 
 FIGURE_LINE = re.compile(r"^\w+ = \S+$")
 
 
-def make_raw(folder, name, drop=(), **params):
-    """Run the known-signal deck with some .param values changed."""
-    text = DECK.read_text()
+def make_raw(folder, name, drop=(), deck=TONE_DECK, **params):
+    """Run a known-signal deck with some .param values changed."""
+    text = deck.read_text()
     for key, value in params.items():
         text, count = re.subn(rf"^\.param {key} = .*$", f".param {key} = {value:.12g}", text, flags=re.M)
-        assert count == 1, f"no .param {key} in {DECK.name}"
+        assert count == 1, f"no .param {key} in {deck.name}"
     for vector in drop:
         text, count = re.subn(rf"^(write .*) {vector}\b", r"\1", text, flags=re.M)
         assert count == 1, f"no vector {vector} on the write line"
@@ -62,15 +67,43 @@ def figures(*args, env=None):
     return values
 
 
-def assert_fails(*args, env=None, code=1):
+def assert_fails(*args, env=None, code=1, culprit=None):
+    """Expect no figures, and a message that names the culprit file (by
+    default the first one given)."""
     result = measure(*args, env=env)
     assert result.returncode == code
     assert result.stdout == ""
     assert result.stderr.strip()
+    if code == 1:
+        culprit = culprit or args[1]
+        assert result.stderr.splitlines()[-1].startswith(f"measure: {culprit}: "), result.stderr
+    return result.stderr.splitlines()[-1]
 
 
 def amp(gain_db):
     return RF_AMP * 10 ** (gain_db / 20)
+
+
+def source_amp(p_dbm):
+    """Open-circuit differential amplitude of a 100 ohm source."""
+    return math.sqrt(800 * 1e-3 * 10 ** (p_dbm / 10))
+
+
+def pole_gain(freq):
+    return 1 / math.sqrt(1 + (freq / POLE) ** 2)
+
+
+def twotone_params(p_in, iip3_low, iip3_high):
+    """Deck values for tones of p_in dBm each and products of the given IIP3,
+    with TONE_OUT ahead of the pole at -40 dBm and a slope of 3."""
+    tone = TONE_OUT * 10 ** ((p_in + 40) / 20)
+    return dict(src_amp1=source_amp(p_in), src_amp2=source_amp(p_in), tone1=tone, tone2=tone,
+                im3_low=tone / 10 ** ((iip3_low - p_in) / 10),
+                im3_high=tone / 10 ** ((iip3_high - p_in) / 10), pole=POLE)
+
+
+def make_twotone(folder, name, **params):
+    return make_raw(folder, name, deck=TWOTONE_DECK, **params)
 
 
 @pytest.fixture(scope="module")
@@ -84,7 +117,8 @@ def test_gain_of_known_tone(good):
     values = figures("tone", good)
     assert set(values) == {"gain_db", "gain_q_db", "irr_db", "iq_gain_db", "iq_phase_deg",
                            "offset_i_mv", "offset_q_mv", "power_mw", "out_dc_v",
-                           "min_gm_drain_v", "min_finger_vsd_v"}
+                           "min_gm_drain_v", "min_finger_vsd_v", "switch_margin_v",
+                           "input_loss_db"}
     assert values["gain_db"] == pytest.approx(20 * math.log10(7.0), abs=0.05)
     assert values["gain_q_db"] == pytest.approx(20 * math.log10(7.0), abs=0.05)
     assert values["irr_db"] > 40
@@ -133,18 +167,59 @@ def test_offsets_power_and_common_mode(tmp_path):
 
 # The least value sits on a different vector in each case.
 @pytest.mark.parametrize("drains, fingers", [
-    ((0.45, 0.6), (0.5, 0.3, 0.3, 0.3)),
-    ((0.6, 0.45), (0.3, 0.3, 0.3, 0.5)),
-    ((0.6, 0.45), (0.3, 0.5, 0.3, 0.3)),
-    ((0.45, 0.6), (0.3, 0.3, 0.5, 0.3)),
+    ((0.45, 0.6), (0.5, 0.3)),
+    ((0.6, 0.45), (0.3, 0.5)),
+    ((0.6, 0.45), (0.5, 0.3)),
+    ((0.45, 0.6), (0.3, 0.5)),
 ])
 def test_headroom_minima(tmp_path, drains, fingers):
-    names = ["f_ip_dc", "f_in_dc", "f_qp_dc", "f_qn_dc"]
     raw = make_raw(tmp_path, "minima", gd_p_dc=drains[0], gd_n_dc=drains[1],
-                   **dict(zip(names, fingers)))
+                   f_p_dc=fingers[0], f_n_dc=fingers[1])
     values = figures("tone", raw)
     assert values["min_gm_drain_v"] == pytest.approx(min(drains) - 0.1, abs=1e-3)
     assert values["min_finger_vsd_v"] == pytest.approx(1.2 - max(fingers) - 0.05, abs=1e-3)
+
+
+# Input loss
+
+# The source and the pins have unequal halves, and the second case has gain.
+@pytest.mark.parametrize("source, loss", [((0.04, 0.02), 20 * math.log10(1.5)),
+                                          ((0.02, 0.012), 20 * math.log10(0.8))])
+def test_input_loss(tmp_path, source, loss):
+    raw = make_raw(tmp_path, "loss", src_amp_p=source[0], src_amp_n=source[1])
+    assert figures("tone", raw)["input_loss_db"] == pytest.approx(loss, abs=0.01)
+
+
+# LO2 switch margin
+
+# Each gate of the deck is low for 5 ns of a 20 ns period, lo2ip from 80 ns,
+# then lo2qn, lo2in and lo2qp, each with its own low level. The outputs sit at
+# unequal levels (bbip 0.52, bbin 0.48, bbqp 0.47, bbqn 0.53 V), so without a
+# bump the least margin is 0.43 + 0.02 - 0.52 = -0.07 V (lo2ip on, bbip).
+MARGIN_BASE = dict(i_amp=2e-3, q_amp=2e-3, i_cm=0.5, i_offset=0.04, q_cm=0.5, q_offset=-0.06,
+                   lo2_ip_low=0.02, lo2_qn_low=0.04, lo2_in_low=0.06, lo2_qp_low=0.08, vth=0.43)
+
+
+# A 0.3 V bump sets the least margin on one switch, and a 1 V bump on an
+# output whose switches are off must not count, though one of their gates
+# dips to 0.5 V at that instant.
+@pytest.mark.parametrize("name, params, margin", [
+    # fp through lo2qp to bbqp, with a trap on bbin while lo2qn is on
+    ("fp_qp", dict(bump_qp=0.3, bump_qp_at=96e-9, bump_in=1.0, bump_in_at=86e-9,
+                   dip_in=-0.7, dip_in_at=85.5e-9), 0.43 + 0.08 - 0.77),
+    # fn through lo2ip to bbin, with a trap on bbqp while lo2in is on
+    ("fn_ip", dict(bump_in=0.3, bump_in_at=81e-9, bump_qp=1.0, bump_qp_at=91e-9,
+                   dip_qp=-0.7, dip_qp_at=90.5e-9), 0.43 + 0.02 - 0.78),
+    ("no_bump", {}, 0.43 + 0.02 - 0.52),
+])
+def test_switch_margin(tmp_path, name, params, margin):
+    values = figures("tone", make_raw(tmp_path, name, **MARGIN_BASE, **params))
+    assert values["switch_margin_v"] == pytest.approx(margin, abs=2e-3)
+
+
+def test_switch_margin_threshold(tmp_path):
+    raw = make_raw(tmp_path, "vth", **dict(MARGIN_BASE, vth=-0.33))
+    assert figures("tone", raw)["switch_margin_v"] == pytest.approx(0.33 + 0.02 - 0.52, abs=2e-3)
 
 
 # Gain step
@@ -166,15 +241,79 @@ def test_step(step_pair):
     assert figures("step", low, high)["step_db"] == pytest.approx(-12.0, abs=0.05)
 
 
+# Two-tone IIP3
+
+@pytest.fixture(scope="module")
+def twotone_pair(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("twotone")
+    low = make_twotone(folder, "twotone_low", **twotone_params(-45, -10, -4))
+    high = make_twotone(folder, "twotone_high", **twotone_params(-40, -10, -4))
+    return low, high
+
+
+# The upper product is read 1.07 dB high unless it is referred through the
+# 40 MHz pole, and the second case exchanges the two products.
+@pytest.mark.parametrize("iip3_low, iip3_high", [(-10.0, -4.0), (-4.0, -10.0)])
+def test_twotone_iip3(tmp_path, iip3_low, iip3_high):
+    low = make_twotone(tmp_path, "low", **twotone_params(-45, iip3_low, iip3_high))
+    high = make_twotone(tmp_path, "high", **twotone_params(-40, iip3_low, iip3_high))
+    values = figures("twotone", low, high)
+    for level, p_in in (("low", -45), ("high", -40)):
+        params = twotone_params(p_in, iip3_low, iip3_high)
+        assert values[f"p_in_dbm_{level}"] == pytest.approx(p_in, abs=0.01)
+        assert values[f"iip3_low_dbm_{level}"] == pytest.approx(iip3_low, abs=0.1)
+        assert values[f"iip3_high_dbm_{level}"] == pytest.approx(iip3_high, abs=0.1)
+        im3_low = 20 * math.log10(params["im3_low"] * pole_gain(10e6))
+        im3_high = 20 * math.log10(params["im3_high"] * pole_gain(50e6))
+        assert values[f"im3_low_dbv_{level}"] == pytest.approx(im3_low, abs=0.01)
+        assert values[f"im3_high_dbv_{level}"] == pytest.approx(im3_high, abs=0.01)
+    assert values["slope_low"] == pytest.approx(3.0, abs=0.01)
+    assert values["slope_high"] == pytest.approx(3.0, abs=0.01)
+
+
+# The lower product rises 15 dB and the upper 10 dB over the 5 dB step.
+def test_twotone_slope(tmp_path):
+    params = twotone_params(-40, -10, -4)
+    low = dict(params, src_amp1=source_amp(-45), src_amp2=source_amp(-45),
+               tone1=params["tone1"] * 10 ** (-5 / 20), tone2=params["tone2"] * 10 ** (-5 / 20),
+               im3_low=params["im3_low"] * 10 ** (-15 / 20),
+               im3_high=params["im3_high"] * 10 ** (-10 / 20))
+    values = figures("twotone", make_twotone(tmp_path, "low", **low),
+                     make_twotone(tmp_path, "high", **params))
+    assert values["slope_low"] == pytest.approx(3.0, abs=0.01)
+    assert values["slope_high"] == pytest.approx(2.0, abs=0.01)
+    assert values["iip3_high_dbm_low"] == pytest.approx(-4 - 2.5, abs=0.1)
+
+
+# The second tone is left out of the source, the outputs, or both.
+@pytest.mark.parametrize("name, params", [
+    ("no_tone2", dict(src_amp2=0, tone2=0)),
+    ("no_output_tone2", dict(tone2=0)),
+    ("no_source_tone2", dict(src_amp2=0)),
+])
+def test_twotone_without_second_tone(tmp_path, twotone_pair, name, params):
+    low, _ = twotone_pair
+    high = make_twotone(tmp_path, name, **dict(twotone_params(-40, -10, -4), **params))
+    message = assert_fails("twotone", low, high, culprit=high)
+    assert "under the 1 mV floor" in message
+
+
+def test_twotone_same_level(twotone_pair):
+    low, high = twotone_pair
+    assert "above" in assert_fails("twotone", high, high)
+    assert "above" in assert_fails("twotone", high, low, culprit=low)
+
+
 # Default files from SIGNOFF_DIR
 
-def test_signoff_dir(tmp_path, good, step_pair):
+def test_signoff_dir(tmp_path, good, step_pair, twotone_pair):
     shutil.copy(good, tmp_path / "tone.raw")
-    for raw in step_pair:
+    for raw in step_pair + twotone_pair:
         shutil.copy(raw, tmp_path / raw.name)
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     assert figures("tone", env=env) == figures("tone", good)
     assert figures("step", env=env)["step_db"] == pytest.approx(12.0, abs=0.05)
+    assert figures("twotone", env=env) == figures("twotone", *twotone_pair)
 
 
 def test_usage():
@@ -183,38 +322,61 @@ def test_usage():
     assert_fails("noise", env=env, code=2)
     assert_fails("tone", env=env, code=2)
     assert_fails("step", "only_one.raw", env=env, code=2)
+    assert_fails("twotone", "only_one.raw", env=env, code=2)
 
 
 # Checks that cannot run
 
-def test_truncated_file(tmp_path, good):
+def test_truncated_file(tmp_path, good, twotone_pair):
     data = good.read_bytes()
     cut = tmp_path / "cut.raw"
     cut.write_bytes(data[:len(data) // 2])
     assert_fails("tone", cut)
     assert_fails("step", cut, good)
+    assert_fails("twotone", twotone_pair[0], cut, culprit=cut)
 
 
-def test_missing_file(tmp_path, good):
-    assert_fails("tone", tmp_path / "absent.raw")
-    assert_fails("step", good, tmp_path / "absent.raw")
+def test_missing_file(tmp_path, good, twotone_pair):
+    absent = tmp_path / "absent.raw"
+    assert_fails("tone", absent)
+    assert_fails("step", good, absent, culprit=absent)
+    assert_fails("twotone", absent, twotone_pair[1])
+
+
+# A deck is text without a title line, and an empty file has no title at all.
+def test_empty_or_not_raw(tmp_path, good, twotone_pair):
+    empty = tmp_path / "empty.raw"
+    empty.write_bytes(b"")
+    deck = tmp_path / "deck.raw"
+    deck.write_text(TONE_DECK.read_text())
+    for path in (empty, deck):
+        expected = f"measure: {path}: empty or not a raw file"
+        assert assert_fails("tone", path) == expected
+        assert assert_fails("step", good, path, culprit=path) == expected
+        assert assert_fails("twotone", path, twotone_pair[1]) == expected
 
 
 def test_missing_vector(tmp_path):
-    assert_fails("tone", make_raw(tmp_path, "no_finger", drop=["f_qn"]))
+    assert_fails("tone", make_raw(tmp_path, "no_finger", drop=["f_n"]))
+    assert_fails("tone", make_raw(tmp_path, "no_threshold", drop=["vth_sw"]))
 
 
 def test_short_run(tmp_path):
-    assert_fails("tone", make_raw(tmp_path, "short", tstop=80e-9))
+    assert "shorter than" in assert_fails("tone", make_raw(tmp_path, "short", tstop=80e-9))
+    short = make_twotone(tmp_path, "twotone_short", tstop=80e-9)
+    assert "shorter than" in assert_fails("twotone", short, short)
 
 
 def test_no_rf(tmp_path):
-    assert_fails("tone", make_raw(tmp_path, "no_rf", rf_amp_p=0, rf_amp_n=0))
+    message = assert_fails("tone", make_raw(tmp_path, "no_rf", rf_amp_p=0, rf_amp_n=0))
+    assert "not a finite number: gain_db, gain_q_db" in message
 
 
+# Q lags by 89.8 degrees, because an exactly zero image reads as an infinite
+# image rejection, which the script refuses.
 @pytest.mark.parametrize("level, passes", [(0.5e-3, False), (2e-3, True)])
 def test_wanted_floor(tmp_path, level, passes):
-    raw = make_raw(tmp_path, "weak", i_amp=level, q_amp=level)
+    raw = make_raw(tmp_path, "weak", i_amp=level, q_amp=level, q_phase=-89.8)
     if passes:
         assert figures("tone", raw)["irr_db"] > 40
     else:

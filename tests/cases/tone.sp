@@ -5,6 +5,9 @@
 .param rf_cm = 0.8
 .param rf_amp_p = 0.03
 .param rf_amp_n = 0.01
+.param src_amp_p = 0.04
+.param src_amp_n = 0.02
+.param src_phase = -20
 .param i_amp = 0.28
 .param q_amp = 0.28
 .param i_phase = 0
@@ -22,21 +25,57 @@
 .param gd_p_dc = 0.5
 .param gd_n_dc = 0.6
 .param gd_swing = 0.1
-.param f_ip_dc = 0.4
-.param f_in_dc = 0.3
-.param f_qp_dc = 0.3
-.param f_qn_dc = 0.3
+.param f_p_dc = 0.4
+.param f_n_dc = 0.3
 .param f_swing = 0.05
 
-* RF input with unequal halves
+* LO2 phases, each low for 5 ns of a 20 ns period
+.param lo2_ip_low = 0
+.param lo2_qn_low = 0
+.param lo2_in_low = 0
+.param lo2_qp_low = 0
+.param vth = 0.43
+
+* Bumps on the outputs and dips on the LO2 gates, off unless a test sets them
+.param bump_ip = 0
+.param bump_ip_at = 0
+.param bump_in = 0
+.param bump_in_at = 0
+.param bump_qp = 0
+.param bump_qp_at = 0
+.param bump_qn = 0
+.param bump_qn_at = 0
+.param dip_in = 0
+.param dip_in_at = 0
+.param dip_qp = 0
+.param dip_qp_at = 0
+
+* Source and RF input, each with unequal halves
+vsrcp srcp 0 sin(0 {src_amp_p} 2.41g 0 0 {src_phase})
+vsrcn srcn 0 sin(0 {src_amp_n} 2.41g 0 0 {src_phase + 180})
 vrfp rfp 0 sin({rf_cm} {rf_amp_p} 2.41g 0 0 0)
 vrfn rfn 0 sin({rf_cm} {rf_amp_n} 2.41g 0 0 180)
 
-* Baseband outputs
-vbbip bbip 0 sin({i_cm + i_offset / 2} {i_amp / 2} 10meg 0 0 {i_phase})
-vbbin bbin 0 sin({i_cm - i_offset / 2} {i_amp / 2} 10meg 0 0 {i_phase + 180})
-vbbqp bbqp 0 sin({q_cm + q_offset / 2} {q_amp / 2} 10meg 0 0 {q_phase})
-vbbqn bbqn 0 sin({q_cm - q_offset / 2} {q_amp / 2} 10meg 0 0 {q_phase + 180})
+* Baseband outputs, each with a 2 ns bump
+vbbip bbip bumpip sin({i_cm + i_offset / 2} {i_amp / 2} 10meg 0 0 {i_phase})
+vbbin bbin bumpin sin({i_cm - i_offset / 2} {i_amp / 2} 10meg 0 0 {i_phase + 180})
+vbbqp bbqp bumpqp sin({q_cm + q_offset / 2} {q_amp / 2} 10meg 0 0 {q_phase})
+vbbqn bbqn bumpqn sin({q_cm - q_offset / 2} {q_amp / 2} 10meg 0 0 {q_phase + 180})
+vbumpip bumpip 0 pulse(0 {bump_ip} {bump_ip_at} 0.1n 0.1n 2n 1)
+vbumpin bumpin 0 pulse(0 {bump_in} {bump_in_at} 0.1n 0.1n 2n 1)
+vbumpqp bumpqp 0 pulse(0 {bump_qp} {bump_qp_at} 0.1n 0.1n 2n 1)
+vbumpqn bumpqn 0 pulse(0 {bump_qn} {bump_qn_at} 0.1n 0.1n 2n 1)
+
+* LO2 gates in the order lo2ip, lo2qn, lo2in, lo2qp, with 3 ns dips on two
+vlo2ip lo2ip 0 pulse({supply} {lo2_ip_low} 0 0.1n 0.1n 4.8n 20n)
+vlo2qn lo2qn 0 pulse({supply} {lo2_qn_low} 5n 0.1n 0.1n 4.8n 20n)
+vlo2in lo2in dipin pulse({supply} {lo2_in_low} 10n 0.1n 0.1n 4.8n 20n)
+vlo2qp lo2qp dipqp pulse({supply} {lo2_qp_low} 15n 0.1n 0.1n 4.8n 20n)
+vdipin dipin 0 pulse(0 {dip_in} {dip_in_at} 0.1n 0.1n 3n 1)
+vdipqp dipqp 0 pulse(0 {dip_qp} {dip_qp_at} 0.1n 0.1n 3n 1)
+
+* Switch threshold
+vvth vth 0 {vth}
 
 * Supply and its load
 vsup sup 0 {supply}
@@ -49,12 +88,10 @@ vdip dip 0 pulse(0 -0.5 10n 1n 1n 5n 1)
 vgdn gdn 0 sin({gd_n_dc} {gd_swing} 10meg 0 0 90)
 
 * Finger drains
-* The rise on f_ip lies before the window and must not reach the minimum.
-vfip fip rise sin({f_ip_dc} {f_swing} 10meg)
+* The rise on f_p lies before the window and must not reach the minimum.
+vfp fp rise sin({f_p_dc} {f_swing} 10meg)
 vrise rise 0 pulse(0 0.5 10n 1n 1n 5n 1)
-vfin fin 0 sin({f_in_dc} {f_swing} 10meg 0 0 90)
-vfqp fqp 0 sin({f_qp_dc} {f_swing} 10meg 0 0 180)
-vfqn fqn 0 sin({f_qn_dc} {f_swing} 10meg 0 0 270)
+vfn fn 0 sin({f_n_dc} {f_swing} 10meg 0 0 90)
 
 .tran 2p {tstop} 0 2p
 
@@ -63,6 +100,8 @@ set num_threads=1
 run
 
 * Bench vectors
+let src_p = v(srcp)
+let src_n = v(srcn)
 let rf_p = v(rfp)
 let rf_n = v(rfn)
 let bb_ip = v(bbip)
@@ -73,11 +112,14 @@ let vdd_v = v(sup)
 let idd = -i(vsup)
 let gd_p = v(gdp)
 let gd_n = v(gdn)
-let f_ip = v(fip)
-let f_in = v(fin)
-let f_qp = v(fqp)
-let f_qn = v(fqn)
-write out.raw time rf_p rf_n bb_ip bb_in bb_qp bb_qn vdd_v idd gd_p gd_n f_ip f_in f_qp f_qn
+let f_p = v(fp)
+let f_n = v(fn)
+let lo2_ip = v(lo2ip)
+let lo2_in = v(lo2in)
+let lo2_qp = v(lo2qp)
+let lo2_qn = v(lo2qn)
+let vth_sw = v(vth)
+write out.raw time src_p src_n rf_p rf_n bb_ip bb_in bb_qp bb_qn vdd_v idd gd_p gd_n f_p f_n lo2_ip lo2_in lo2_qp lo2_qn vth_sw
 .endc
 
 .end
