@@ -86,13 +86,20 @@ The testbenches are plain ngspice decks in `benches/` that include `cells/downmi
 
 | bench | runs | figures |
 |---|---|---|
-| tone | one range, set by `.param hi` | gain_db, gain_q_db, irr_db, iq_gain_db, iq_phase_deg, offset_i_mv, offset_q_mv, power_mw, out_dc_v, min_gm_drain_v, min_finger_vsd_v |
+| tone | one range, set by `.param hi` | gain_db, gain_q_db, irr_db, iq_gain_db, iq_phase_deg, offset_i_mv, offset_q_mv, power_mw, out_dc_v, min_gm_drain_v, min_finger_vsd_v, switch_margin_v, input_loss_db |
 | step | both ranges in one deck | gain_high_db, gain_low_db, step_db |
+| twotone | tones at 2.41 and 2.43 GHz, -45 and then -40 dBm each, high range | p_in_dbm, iip3_low_dbm, iip3_high_dbm, im3_low_dbv, im3_high_dbv (each once per level, ending in _low or _high), slope_low, slope_high |
 | ifpole | an AC sweep with the LOs held in their t = 0 state, one range | if_pole_ghz (the -3 dB point of RF pins to IF nodes), if_loss_490_db |
 
-`benches/measure.py` reads the raw files and prints the figures. The gain is the 10 MHz amplitude of the differential I output over the 2.41 GHz amplitude of the differential voltage at the RF pins. The wanted tone is at +10 MHz of I + jQ, with Q lagging I by 90 degrees. The phase error is the phase of I minus the phase of Q minus 90 degrees, wrapped into [-180, 180). A run whose wanted tone is under 1 mV, or whose raw file is missing, short or unreadable, prints no figure and fails.
+`benches/measure.py` reads the raw files and prints the figures. The gain is the 10 MHz amplitude of the differential I output over the 2.41 GHz amplitude of the differential voltage at the RF pins. The wanted tone is at +10 MHz of I + jQ, with Q lagging I by 90 degrees. The phase error is the phase of I minus the phase of Q minus 90 degrees, wrapped into [-180, 180). The input loss is the source's open-circuit differential amplitude at 2.41 GHz over the differential amplitude at the RF pins, in dB, so a positive value is a loss.
 
-The tests in `tests/` run small ngspice decks of known signals (`tests/cases/`) through the script: a tone of known gain, phase errors of -2 and +2 degrees and the pair in the other order, an I/Q gain error in both orders, offsets, minima placed on different nodes, the step in both orders, and truncated, missing and incomplete raw files.
+The switch margin tells you how close the LO2 switches come to triode. At every sample of the window, the switch that is on in each finger is the one with the lowest LO2 gate, and its margin is |Vth| minus its drain-to-gate voltage, the drain being the output it drives. switch_margin_v is the least margin over the window and both fingers. A positive margin means the on switch is saturated, and a negative one means it is in triode. The threshold is read at the operating point from a replica of one switch in the bench, biased like an on switch, because the devices inside an extracted DUT are renumbered. It is written to the raw file as vth_sw, so it follows the corner but not a mismatch sample's switches.
+
+The two-tone bench reads an IIP3 from each third-order product. The lower product (2.39 GHz) lands at -10 MHz of I + jQ, the same output frequency as the wanted tone. The upper one (2.45 GHz) lands at +50 MHz and is referred through the output pole, which is fitted to the two tones at +10 and +30 MHz. The slope is the rise of each product in dB over the 5 dB step of the input.
+
+A run whose wanted tone (or a two-tone source tone) is under 1 mV, or whose raw file is missing, empty, short or unreadable, prints no figure and fails. Every such message begins with the file's path.
+
+The tests in `tests/` run small ngspice decks of known signals (`tests/cases/`) through the script: a tone of known gain, phase errors of -2 and +2 degrees and the pair in the other order, an I/Q gain error in both orders, offsets, minima placed on different nodes, a known input loss and gain, switch margins set on different phases and outputs next to bumps that must not count, the step in both orders, a two-tone case behind a 40 MHz pole with its products in both orders, slopes of 3 and 2, and truncated, missing, empty, short and incomplete raw files.
 
 ## Departures from the specification's wording
 
