@@ -372,8 +372,6 @@ def test_no_rf(tmp_path):
     assert "not a finite number: gain_db, gain_q_db" in message
 
 
-# Q lags by 89.8 degrees, because an exactly zero image reads as an infinite
-# image rejection, which the script refuses.
 @pytest.mark.parametrize("level, passes", [(0.5e-3, False), (2e-3, True)])
 def test_wanted_floor(tmp_path, level, passes):
     raw = make_raw(tmp_path, "weak", i_amp=level, q_amp=level, q_phase=-89.8)
@@ -381,3 +379,13 @@ def test_wanted_floor(tmp_path, level, passes):
         assert figures("tone", raw)["irr_db"] > 40
     else:
         assert_fails("tone", raw)
+
+
+# Listed miss: with Q lagging by exactly 90 degrees the image is exactly zero,
+# so irr_db is infinite and the script refuses a run that should pass. The
+# case above lags by 89.8 degrees to test the floor itself.
+@pytest.mark.xfail(strict=True, reason="an exact quadrature pair reads as an infinite image "
+                   "rejection, which the script refuses")
+def test_wanted_floor_exact_quadrature(tmp_path):
+    raw = make_raw(tmp_path, "exact", i_amp=2e-3, q_amp=2e-3)
+    assert figures("tone", raw)["irr_db"] > 40
