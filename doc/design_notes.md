@@ -39,6 +39,6 @@ The plan builds the low-range capacitance from mirror units. Twenty units with t
 
 The low-range transmission gate (4/0.13 and 8/0.13) has about 1 kohm of on-resistance at typical and 6 kohm at ss_cold at the IF node's voltage (operating point of one gate at 0.57 V). With the three bypass gates that is 60 ps at typical and about 370 ps at ss_cold, against a budget of 30 ps. A gate wide enough for 30 ps at ss_cold would add about 80 fF to each IF node in the high range. The gain step row holds at every corner, so the gate was left as it is, and the budget is recorded as missed in the design review.
 
-## The degeneration resistor exceeded the kit's current density
+## The degeneration resistor's current density was misread
 
-A 2 um wide rsil carrying 0.55 mA made the resistor model warn that its current density was over its limit. The degeneration resistors are now 6 um wide, under the kit's limit at 0.6 mA.
+The first cut widened the rsil degeneration from 2 to 6 um, in the belief that the resistor model had warned of its current density at 0.55 mA. Checked against the kit's model, no such warning exists at these currents. The kit's rsil and rppd cards leave the r3_cmc parameter jmax at its default of 100 A/um, so the model warns only above 100 A per um of width, and a 2 um rsil carrying 0.55 mA and a 6 um rsil carrying 0.65 mA printed no warning in an operating point and a transient run here (ngspice 45, tt). The model therefore gives no current-density bound, and the width of a degeneration resistor is chosen for its value, its mismatch and its corner spread alone.
