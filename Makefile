@@ -4,8 +4,10 @@ PYTHON_BOOT ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PLOT := $(if $(PYTHON_EXE),$(PYTHON_EXE),klayout -zz -r)
 
-.PHONY: all sim test signoff check clean
+.PHONY: all sim test signoff check clean layout layout-png
 
 all: sim
 
@@ -23,6 +25,15 @@ sim: $(VENV)/ready
 	signoff sim signoff/downmix.toml step --corner tt || status=$$?; \
 	signoff sim signoff/downmix.toml ifpole --corner tt --at hi=1,0 || status=$$?; \
 	exit $$status
+
+# Draw the core
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
+
+# Plot the drawn core
+layout-png: layout
+	$(PLOT) layout/plot.py
 
 # Run the measurement tests
 test: $(VENV)/ready
