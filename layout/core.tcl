@@ -31,6 +31,7 @@ set channel_pitch 0.55
 set spine_width 0.6
 set spine_pitch 1.2
 set well_gap 3.0
+set row_gap 0.9
 
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $out
@@ -191,6 +192,15 @@ proc row {units align x y channel} {
         set riser [expr {$center + 0.3}]
         set target [dict get $level $gate]
         via via2 $center $bar
+
+        # Widen a single finger's gate pads, which fall under the Metal2 area rule
+        if {$nf == 1} {
+            foreach end {-1 1} {
+                set edge [expr {$y + $end * ($own_finger / 2.0 + 0.32)}]
+                rect metal2 [expr {$center - $pitch / 2.0}] [expr {$edge - $end * 0.2}] \
+                    [expr {$center + $pitch / 2.0}] [expr {$edge + $end * 0.1}]
+            }
+        }
         rect metal3 [expr {$center - 0.15}] [expr {$bar - 0.15}] [expr {$center + 0.45}] [expr {$bar + 0.15}]
         via via3 $riser $bar
         rect metal4 [expr {$riser - 0.15}] [expr {min($bar, $target) - 0.15}] \
@@ -324,7 +334,7 @@ lassign [reach [lindex $mirror_rows 0] below] below above
 set y [expr {$y + $below}]
 set unit_half [dict get $geometry([device sg13_lv_pmos $unit]) half_y]
 lappend edges [row [lindex $mirror_rows 0] center 0 $y below]
-set y [expr {$y + 2 * $unit_half}]
+set y [expr {$y + 2 * $unit_half + $row_gap}]
 lappend edges [row [lindex $mirror_rows 1] center 0 $y above]
 lassign [reach [lindex $mirror_rows 1] above] above below
 set y [expr {$y + $above}]
