@@ -27,14 +27,14 @@ set cap_switch {64 0.13 16}
 
 # Wiring rules, in um
 set grid 0.005
-set channel_pitch 0.55
+set channel_pitch 0.8
 set spine_width 0.6
 set spine_pitch 1.2
 set well_gap 3.0
 set row_gap 0.9
 
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
-file mkdir $out
+file mkdir $out/cells
 
 # Drawing helpers
 proc um {value} {
@@ -53,8 +53,10 @@ proc via {layer x y} {
 }
 
 # Make one generated device per size, and note its geometry
+# The finger and gate positions are read back from the generated cell's
+# labels, and the gate contacts on the side of the row's channel are used.
 proc device {type size} {
-    global devices geometry
+    global devices geometry out
     lassign $size w l nf
     set key "$type $size"
     if {![info exists devices($key)]} {
@@ -64,54 +66,94 @@ proc device {type size} {
         select cell probe
         set name [instance list celldef probe]
         delete
+        cellname filepath $name $out/cells
+        writeall force $name
+        set file [open $out/cells/$name.mag]
+        set text [read $file]
+        close $file
+        set scale 0.01
+        regexp {magscale (\d+) (\d+)} $text -> up down
+        if {[info exists up]} {
+            set scale [expr {0.01 * $up / $down}]
+        }
+        regexp {rlabel \S+ \S+ (\S+) \S+ \S+ \S+ D0?\n} $text -> finger_y
+        regexp {rlabel \S+ \S+ (\S+) \S+ \S+ \S+ G\n} $text -> gate_y
+        set gate_y [expr {abs($gate_y)}]
         lassign [cellname property $name FIXED_BBOX] x1 y1 x2 y2
         set devices($key) $name
         set geometry($name) [dict create finger [expr {$w / double($nf)}] nf $nf \
-            pitch [expr {$l + 0.38}] half_x $x2 half_y $y2]
+            pitch [expr {$l + 0.38}] half_x $x2 ring_bottom $y1 ring_top $y2 \
+            middle [expr {$finger_y * $scale}] bar [expr {$gate_y * $scale}]]
     }
     return $devices($key)
 }
 
 # Order in which a row's tracks are stacked, bottom up
-set net_order {vss vdd vcm ifp ifn bgp bgn cbp cbn fp fn hib hi \
+# Each IF node lies next to the other side's finger node, which swings in
+# phase with it, and never next to the other IF node. A right-hand row
+# stacks its nets as the left-hand one does.
+set net_order {vss ifp bgp cbp fn vdd vcm hib hi fp cbn bgn ifn \
     bbip bbqn bbin bbqp lo2ip lo2qn lo2in lo2qp}
 
-proc ordered {nets} {
+proc rank {net side} {
     global net_order
-    return [lsort -command {apply {{a b} {
-        global net_order
-        expr {[lsearch $net_order $a] - [lsearch $net_order $b]}}}} [lsort -unique $nets]]
+    if {$side eq "right"} {
+        set net [string map {ifn ifp bgn bgp cbn cbp fn fp} $net]
+    }
+    return [lsearch $net_order $net]
 }
 
-# Spread n tracks over the fingers, clear of the gate contacts
-proc track_places {count finger} {
-    set width 0.3
-    set limit [expr {$finger / 2.0 - 0.29}]
-    if {$count > 1 && 2 * $limit / ($count - 1) < $width + 0.24} {
-        set width 0.2
-        set limit [expr {$finger / 2.0 - 0.28}]
+proc ordered {nets side} {
+    set ranked [lmap net [lsort -unique $nets] {list [rank $net $side] $net}]
+    return [lmap pair [lsort -integer -index 0 $ranked] {lindex $pair 1}]
+}
+
+proc without {nets drop} {
+    set kept {}
+    foreach net $nets {
+        if {$net ni $drop} {
+            lappend kept $net
+        }
     }
-    if {$count > 1 && 2 * $limit / ($count - 1) < $width + 0.21} {
-        error "$count tracks do not fit on $finger um fingers"
+    return $kept
+}
+
+# Spread the tracks over the fingers, clear of the gate contacts
+proc track_places {count low high} {
+    foreach width {0.3 0.2} space {0.24 0.21} {
+        set shrink [expr {$width > 0.2 ? 0.05 : 0}]
+        set first [expr {$low + $shrink}]
+        set last [expr {$high - $shrink}]
+        if {$count == 1 || ($last - $first) / ($count - 1) >= $width + $space} {
+            break
+        }
+    }
+    if {$count > 1 && ($last - $first) / ($count - 1) < $width + $space} {
+        error "$count tracks do not fit between $low and $high um"
     }
     set places {}
     for {set i 0} {$i < $count} {incr i} {
-        lappend places [expr {$count == 1 ? 0 : -$limit + 2 * $limit * $i / ($count - 1)}]
+        lappend places [expr {$count == 1 ? ($first + $last) / 2.0 : $first + ($last - $first) * $i / ($count - 1)}]
     }
     return [list $width $places]
 }
 
-# Place a row of devices with shared guard rings, and wire it to tracks
-# Each unit is {name type size drain gate source bulk}. The row's side (left,
-# right or both) says which spines its tracks reach; align says whether x is
-# its left edge, right edge or centre. The gate channel lies above or below.
-proc row {units align x y channel} {
-    global geometry tracks channel_pitch well_gap
+proc widen {name net at} {
+    upvar $name span
+    lassign [dict get $span $net] x1 x2 width
+    dict set span $net [list [expr {min($x1, $at - 0.3)}] [expr {max($x2, $at + 0.3)}] $width]
+}
+
+# Sum up a row: its defs, width, ring extent and nets
+proc survey {units channel side} {
+    global geometry well_gap
     set defs {}
     set width 0
-    set finger 1e9
-    set half_y 0
+    set top 0
+    set bottom 0
     set bulk ""
+    set sd_nets {}
+    set gate_nets {}
     foreach unit $units {
         lassign $unit name type size drain gate source body
         set def [device $type $size]
@@ -121,36 +163,70 @@ proc row {units align x y channel} {
         }
         set bulk $body
         set width [expr {$width + 2 * [dict get $geometry($def) half_x]}]
-        set finger [expr {min($finger, [dict get $geometry($def) finger])}]
-        set half_y [expr {max($half_y, [dict get $geometry($def) half_y])}]
-    }
-    switch $align {
-        left {set left $x; set side right}
-        right {set left [expr {$x - $width}]; set side left}
-        default {set left [expr {$x - $width / 2.0}]; set side both}
-    }
-
-    # Collect the nets on the fingers and in the channel
-    set sd_nets {}
-    set gate_nets {}
-    foreach unit $units {
-        lassign $unit name type size drain gate source body
+        set top [expr {max($top, [dict get $geometry($def) ring_top])}]
+        set bottom [expr {min($bottom, [dict get $geometry($def) ring_bottom])}]
         lappend sd_nets $drain $source $body
         lappend gate_nets $gate
     }
-    set sd_nets [ordered $sd_nets]
-    set gate_nets [ordered [without $gate_nets $sd_nets]]
-    lassign [track_places [llength $sd_nets] $finger] track_width places
+    set sd_nets [ordered $sd_nets $side]
+    set gate_nets [ordered [without $gate_nets $sd_nets] $side]
+    return [list $defs $width $top $bottom $sd_nets $gate_nets]
+}
+
+# Extent of a row below and above its centre line
+proc reach {units channel} {
+    global channel_pitch
+    lassign [survey $units $channel both] defs width top bottom sd_nets gate_nets
+    set lane [expr {0.75 + [llength $gate_nets] * $channel_pitch + 0.4}]
+    if {$channel eq "above"} {
+        return [list [expr {1.0 - $bottom}] [expr {$top + $lane}]]
+    }
+    return [list [expr {$lane - $bottom}] [expr {$top + 1.0}]]
+}
+
+# Place a row of devices with shared guard rings, and wire it to tracks
+# Each unit is {name type size drain gate source bulk}. Align says whether x
+# is the row's left edge, right edge or centre, which also sets the spines
+# that its tracks reach. The gate channel lies above or below the row.
+proc row {units align x y channel} {
+    global geometry tracks channel_pitch well_gap
+    switch $align {
+        left {set side right}
+        right {set side left}
+        default {set side both}
+    }
+    lassign [survey $units $channel $side] defs width top bottom sd_nets gate_nets
+    switch $align {
+        left {set left $x}
+        right {set left [expr {$x - $width}]}
+        default {set left [expr {$x - $width / 2.0}]}
+    }
+    set direction [expr {$channel eq "above" ? 1 : -1}]
+
+    # Find the span that every finger covers, clear of the gate pads
+    set low -1e9
+    set high 1e9
+    foreach def $defs {
+        dict with geometry($def) {
+            set reach [expr {$finger / 2.0 - 0.28}]
+            set low [expr {max($low, $middle - $reach)}]
+            set high [expr {min($high, $middle + $reach)}]
+            set high [expr {min($high, $bar - 0.46)}]
+            set low [expr {max($low, -$bar + 0.46)}]
+        }
+    }
+    lassign [track_places [llength $sd_nets] $low $high] track_width places
     set level [dict create]
+    set span [dict create]
     foreach net $sd_nets place $places {
         dict set level $net [expr {$y + $place}]
         dict set span $net [list 1e9 -1e9 $track_width]
     }
-    set direction [expr {$channel eq "above" ? 1 : -1}]
+    set edge [expr {$direction > 0 ? $top : $bottom}]
     set count [llength $gate_nets]
     for {set i 0} {$i < $count} {incr i} {
         set net [lindex $gate_nets [expr {$direction > 0 ? $i : $count - 1 - $i}]]
-        dict set level $net [expr {$y + $direction * ($half_y + 0.75 + $i * $channel_pitch)}]
+        dict set level $net [expr {$y + $edge + $direction * (0.75 + $i * $channel_pitch)}]
         dict set span $net [list 1e9 -1e9 0.3]
     }
 
@@ -159,10 +235,7 @@ proc row {units align x y channel} {
     set bulk ""
     foreach unit $units def $defs {
         lassign $unit name type size drain gate source body
-        set nf [dict get $geometry($def) nf]
-        set pitch [dict get $geometry($def) pitch]
-        set half_x [dict get $geometry($def) half_x]
-        set own_finger [dict get $geometry($def) finger]
+        dict with geometry($def) {}
         if {$bulk ne "" && $body ne $bulk} {
             set cursor [expr {$cursor + $well_gap}]
         }
@@ -188,25 +261,26 @@ proc row {units align x y channel} {
         }
 
         # Take the gate to its track
-        set bar [expr {$y + $direction * ($own_finger / 2.0 + 0.22)}]
+        set gate_y $bar
+        set bar [expr {$y + $direction * $gate_y}]
         set riser [expr {$center + 0.3}]
         set target [dict get $level $gate]
         via via2 $center $bar
-
-        # Widen a single finger's gate pads, which fall under the Metal2 area rule
-        if {$nf == 1} {
-            foreach end {-1 1} {
-                set edge [expr {$y + $end * ($own_finger / 2.0 + 0.32)}]
-                rect metal2 [expr {$center - $pitch / 2.0}] [expr {$edge - $end * 0.2}] \
-                    [expr {$center + $pitch / 2.0}] [expr {$edge + $end * 0.1}]
-            }
-        }
         rect metal3 [expr {$center - 0.15}] [expr {$bar - 0.15}] [expr {$center + 0.45}] [expr {$bar + 0.15}]
         via via3 $riser $bar
         rect metal4 [expr {$riser - 0.15}] [expr {min($bar, $target) - 0.15}] \
             [expr {$riser + 0.15}] [expr {max($bar, $target) + 0.15}]
         via via3 $riser $target
         widen span $gate $riser
+
+        # Widen a single finger's gate pads, which fall under the Metal2 area rule
+        if {$nf == 1} {
+            foreach end {-1 1} {
+                set pad [expr {$y + $end * $gate_y}]
+                rect metal2 [expr {$center - $pitch / 2.0}] [expr {$pad - $end * 0.1}] \
+                    [expr {$center + $pitch / 2.0}] [expr {$pad + $end * 0.2}]
+            }
+        }
     }
 
     # Hand the tracks to the spines
@@ -214,40 +288,7 @@ proc row {units align x y channel} {
         lassign $extent x1 x2 track_width
         lappend tracks [list $net [dict get $level $net] $x1 $x2 $track_width $side]
     }
-    set reach [expr {$half_y + 0.75 + $count * $channel_pitch + 0.4}]
-    return [list $left [expr {$left + $width}] $reach]
-}
-
-proc without {nets drop} {
-    set kept {}
-    foreach net $nets {
-        if {$net ni $drop} {
-            lappend kept $net
-        }
-    }
-    return $kept
-}
-
-proc widen {name net at} {
-    upvar $name span
-    lassign [dict get $span $net] x1 x2 width
-    dict set span $net [list [expr {min($x1, $at - 0.3)}] [expr {max($x2, $at + 0.3)}] $width]
-}
-
-# Height of a row beyond its centre line, toward its channel and away from it
-proc reach {units channel} {
-    global geometry channel_pitch
-    set half_y 0
-    set gate_nets {}
-    set sd_nets {}
-    foreach unit $units {
-        lassign $unit name type size drain gate source body
-        set half_y [expr {max($half_y, [dict get $geometry([device $type $size]) half_y])}]
-        lappend sd_nets $drain $source $body
-        lappend gate_nets $gate
-    }
-    set count [llength [lsort -unique [without $gate_nets $sd_nets]]]
-    return [list [expr {$half_y + 1.15 + $count * $channel_pitch}] [expr {$half_y + 1.0}]]
+    return [list $left [expr {$left + $width}]]
 }
 
 load core -silent
@@ -305,10 +346,10 @@ foreach finger {p n} outputs {{bbip bbqn bbin bbqp} {bbin bbqp bbip bbqn}} {
 }
 
 # Range switches, cap switch and inverter, the n side mirroring the p side
-set range_p_units [list \
+set range_pmos [list \
     [list xhigh_pmos_p sg13_lv_pmos $high_p bgp hib vcm vdd] \
     [list xlow_pmos_p sg13_lv_pmos $low_p bgp hi ifp vdd]]
-set range_n_units [list \
+set range_nmos [list \
     [list xcap_switch_p sg13_lv_nmos $cap_switch cbp hib vss vss] \
     [list xhigh_nmos_p sg13_lv_nmos $high_n bgp hi vcm vss] \
     [list xlow_nmos_p sg13_lv_nmos $low_n bgp hib ifp vss]]
@@ -320,8 +361,8 @@ proc other_side {units} {
             $gate [string map $map $source] $body
     }]
 }
-set inverter_p_units [list [list xinvp sg13_lv_pmos $inverter_p hib hi vdd vdd]]
-set inverter_n_units [list [list xinvn sg13_lv_nmos $inverter_n hib hi vss vss]]
+set inverter_pmos [list [list xinv_pmos sg13_lv_pmos $inverter_p hib hi vdd vdd]]
+set inverter_nmos [list [list xinv_nmos sg13_lv_nmos $inverter_n hib hi vss vss]]
 
 # Stack the rows from the LO2 switches up
 set edges {}
@@ -332,25 +373,23 @@ set y [expr {$y + $above}]
 
 lassign [reach [lindex $mirror_rows 0] below] below above
 set y [expr {$y + $below}]
-set unit_half [dict get $geometry([device sg13_lv_pmos $unit]) half_y]
 lappend edges [row [lindex $mirror_rows 0] center 0 $y below]
-set y [expr {$y + 2 * $unit_half + $row_gap}]
+set lower_top [lindex [survey [lindex $mirror_rows 0] below both] 2]
+set upper_bottom [lindex [survey [lindex $mirror_rows 1] above both] 3]
+set y [expr {$y + $lower_top + $row_gap - $upper_bottom}]
 lappend edges [row [lindex $mirror_rows 1] center 0 $y above]
-lassign [reach [lindex $mirror_rows 1] above] above below
-set y [expr {$y + $above}]
+set y [expr {$y + [lindex [reach [lindex $mirror_rows 1] above] 1]}]
 
-foreach {units_left kind} [list $range_p_units p $inverter_p_units i $inverter_n_units i $range_n_units n] {
-    lassign [reach $units_left above] above below
-    if {$kind eq "i"} {
+foreach {units kind} [list $range_pmos pair $inverter_pmos single $inverter_nmos single $range_nmos pair] {
+    if {$kind eq "single"} {
+        lassign [reach $units above] below above
         set y [expr {$y + $below}]
-        lappend edges [row $units_left center 0 $y above]
+        lappend edges [row $units center 0 $y above]
     } else {
-        set units_right [other_side $units_left]
-        lassign [reach $units_right above] above_right below_right
-        set above [expr {max($above, $above_right)}]
-        set y [expr {$y + max($below, $below_right)}]
-        lappend edges [row $units_left right -1.5 $y above]
-        lappend edges [row $units_right left 1.5 $y above]
+        lassign [reach $units above] below above
+        set y [expr {$y + $below}]
+        lappend edges [row $units right -1.5 $y above]
+        lappend edges [row [other_side $units] left 1.5 $y above]
     }
     set y [expr {$y + $above}]
 }
@@ -403,7 +442,7 @@ foreach track $tracks {
     }
 }
 
-# Low-range capacitors above the rows, each with its switch's track beneath
+# Low-range capacitors above the rows, on the spines of their switches
 set cap_half [expr {$cap_side / 2.0 + 0.6}]
 set cap_bottom [expr {$rows_top + 3.0}]
 foreach side {p n} sign {-1 1} {
@@ -434,24 +473,23 @@ dict for {key levels} $spine_y {
     rect metal4 [expr {$at - $spine_width / 2.0}] [expr {$y1 - 0.3}] [expr {$at + $spine_width / 2.0}] [expr {$y2 + 0.3}]
 }
 
-# Label the ports in the order of the schematic, and the probed inner nets
+# Label a net on the foot of its first spine, or else on the end of its track
 proc pin {net} {
     global spine_x spine_y tracks
     if {[dict exists $spine_x $net]} {
         set at [lindex [dict get $spine_x $net] 0]
-        set levels [dict get $spine_y [list $net $at]]
-        set level [expr {[tcl::mathfunc::min {*}$levels] - 0.2}]
+        set level [expr {[tcl::mathfunc::min {*}[dict get $spine_y [list $net $at]]] - 0.2}]
         box values [um $at] [um $level] [um $at] [um $level]
         label $net c metal4
     } else {
-        foreach track $tracks {
-            lassign $track name level x1 x2 width
-            if {$name eq $net} break
-        }
+        set track [lsearch -inline -index 0 $tracks $net]
+        lassign $track name level x1
         box values [um [expr {$x1 + 0.1}]] [um $level] [um [expr {$x1 + 0.1}]] [um $level]
         label $net c metal3
     }
 }
+
+# Label the ports in the schematic's order, then the probed inner nets
 set index 0
 foreach net {ifp ifn vcm hi lo2ip lo2in lo2qp lo2qn bbip bbin bbqp bbqn vdd vss} {
     pin $net
