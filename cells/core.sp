@@ -69,9 +69,4 @@ xsnq bbqp lo2qn fn fn sg13_lv_pmos w=24u l=0.13u ng=6
 xsnib bbip lo2in fn fn sg13_lv_pmos w=24u l=0.13u ng=6
 xsnqb bbqn lo2qp fn fn sg13_lv_pmos w=24u l=0.13u ng=6
 
-* wire estimate
-cwifp ifp vss 15f
-cwifn ifn vss 15f
-cwfp fp vss 10f
-cwfn fn vss 10f
 .ends core
