@@ -28,7 +28,6 @@ sim: $(VENV)/ready
 
 # Draw the core
 layout:
-	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
 
 # Plot the drawn core

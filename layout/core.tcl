@@ -33,7 +33,7 @@ set spine_pitch 1.2
 set well_gap 3.0
 set row_gap 0.9
 
-set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+set out build/layout
 file mkdir $out/cells
 
 # Drawing helpers
@@ -88,7 +88,7 @@ proc device {type size} {
     return $devices($key)
 }
 
-# Order in which a row's tracks are stacked, bottom up
+# Stack each row's tracks in this order, bottom up
 # Each IF node lies next to the other side's finger node, which swings in
 # phase with it, and never next to the other IF node. A right-hand row
 # stacks its nets as the left-hand one does.
@@ -173,7 +173,7 @@ proc survey {units channel side} {
     return [list $defs $width $top $bottom $sd_nets $gate_nets]
 }
 
-# Extent of a row below and above its centre line
+# Measure a row below and above its centre line
 proc reach {units channel} {
     global channel_pitch
     lassign [survey $units $channel both] defs width top bottom sd_nets gate_nets
@@ -295,7 +295,7 @@ load core -silent
 tech unlock *
 set tracks {}
 
-# Mirror units of both sides in two rows
+# Arrange the mirror units of both sides in two rows
 # Each row holds every role once a unit, and the second row is the first with
 # the sides exchanged, so each role of each side has the same centroid in x.
 # The diode sits in the middle, the fixed and switchable bypass units around
@@ -336,7 +336,7 @@ foreach swap {0 1} {
     lappend mirror_rows $units
 }
 
-# LO2 switches in phase order, one well for each finger
+# Order the LO2 switches by phase, one well for each finger
 set switch [list $switch_w $switch_l $switch_nf]
 set switches {}
 foreach finger {p n} outputs {{bbip bbqn bbin bbqp} {bbin bbqp bbip bbqn}} {
@@ -345,7 +345,7 @@ foreach finger {p n} outputs {{bbip bbqn bbin bbqp} {bbin bbqp bbip bbqn}} {
     }
 }
 
-# Range switches, cap switch and inverter, the n side mirroring the p side
+# List the range switches, cap switch and inverter, the n side mirroring the p side
 set range_pmos [list \
     [list xhigh_pmos_p sg13_lv_pmos $high_p bgp hib vcm vdd] \
     [list xlow_pmos_p sg13_lv_pmos $low_p bgp hi ifp vdd]]
@@ -395,7 +395,7 @@ foreach {units kind} [list $range_pmos pair $inverter_pmos single $inverter_nmos
 }
 set rows_top $y
 
-# Spines at both sides of the rows
+# Set the spines at both sides of the rows
 set left_spines {fp ifp bgp vcm vdd hib hi vss cbp}
 set right_spines {fn ifn bgn vcm vdd hib hi vss cbn}
 set row_left [tcl::mathfunc::min {*}[lmap edge $edges {lindex $edge 0}]]
@@ -442,12 +442,12 @@ foreach track $tracks {
     }
 }
 
-# Low-range capacitors above the rows, on the spines of their switches
-set cap_half [expr {$cap_side / 2.0 + 0.6}]
+# Place the low-range capacitors above the rows, on their switches' spines
+set cap_width [expr {$cap_side + 1.2}]
 set cap_bottom [expr {$rows_top + 3.0}]
-foreach side {p n} sign {-1 1} {
-    set center [expr {$sign * ($cap_half + 1.0)}]
-    box values [um [expr {$center - $cap_half}]] [um $cap_bottom] [um [expr {$center - $cap_half}]] [um $cap_bottom]
+set cap_left [expr {min(-$cap_width - 1.0, [dict get $spine_x cbp] - 1.5)}]
+foreach side {p n} corner [list $cap_left [expr {-$cap_left - $cap_width}]] {
+    box values [um $corner] [um $cap_bottom] [um $corner] [um $cap_bottom]
     magic::gencell sg13g2::cap_cmim xcl$side w $cap_side l $cap_side lmax $cap_side wmax $cap_side
     select cell xcl$side
     lassign [box values] x1 y1 x2 y2
