@@ -76,14 +76,15 @@ proc device {type size} {
         if {[info exists up]} {
             set scale [expr {0.01 * $up / $down}]
         }
-        regexp {rlabel \S+ \S+ (\S+) \S+ \S+ \S+ D0?\n} $text -> finger_y
+        regexp {rlabel \S+ (\S+) (\S+) \S+ \S+ \S+ D0?\n} $text -> drain_x finger_y
+        regexp {rlabel \S+ (\S+) \S+ \S+ \S+ \S+ S1?\n} $text -> source_x
         regexp {rlabel \S+ \S+ (\S+) \S+ \S+ \S+ G\n} $text -> gate_y
-        set gate_y [expr {abs($gate_y)}]
         lassign [cellname property $name FIXED_BBOX] x1 y1 x2 y2
         set devices($key) $name
         set geometry($name) [dict create finger [expr {$w / double($nf)}] nf $nf \
-            pitch [expr {$l + 0.38}] half_x $x2 ring_bottom $y1 ring_top $y2 \
-            middle [expr {$finger_y * $scale}] bar [expr {$gate_y * $scale}]]
+            pitch [expr {($source_x - $drain_x) * $scale}] half_x $x2 \
+            ring_bottom $y1 ring_top $y2 middle [expr {$finger_y * $scale}] \
+            bar [expr {abs($gate_y) * $scale}]]
     }
     return $devices($key)
 }
