@@ -7,8 +7,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt,ss_cold,ss_hot,ff_cold
 CROSSED := ff_hot_low,ff_hot_low_wcs,ss_cold_bcs,ss_hot_bcs,ff_cold_wcs,ss_cold_high,sf_hot_low,fs_cold_low
 JOBS ?= $(shell nproc)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PLOT := $(if $(PYTHON_EXE),$(PYTHON_EXE),klayout -zz -r)
 
-.PHONY: all sim test signoff check twotone mismatch startup crossed clean
+.PHONY: all sim test signoff check twotone mismatch startup crossed layout layout-png clean
 
 all: sim
 
@@ -20,12 +22,20 @@ $(VENV)/ready: requirements.txt
 
 # Simulate the typical corner in both ranges, without mismatch
 # Every bench runs even when a row is missed, and the exit code says whether any was.
-sim: $(VENV)/ready
+sim: $(VENV)/ready layout
 	@status=0; \
 	signoff sim signoff/downmix.toml tone --corner tt --samples 0 --at hi=1,0 -j $(JOBS) --out build/sim/tone || status=$$?; \
 	signoff sim signoff/downmix.toml step --corner tt --out build/sim/step || status=$$?; \
 	signoff sim signoff/downmix.toml ifpole --corner tt --at hi=1,0 --out build/sim/ifpole || status=$$?; \
 	exit $$status
+
+# Draw the core
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
+
+# Plot the drawn core
+layout-png: layout
+	$(PLOT) layout/plot.py
 
 # Run the measurement tests
 test: $(VENV)/ready
@@ -33,7 +43,7 @@ test: $(VENV)/ready
 
 # Sign off every configuration, then list the open items
 # The list is printed whether or not a run failed, and a failed run still fails.
-signoff: $(VENV)/ready
+signoff: $(VENV)/ready layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
@@ -46,19 +56,19 @@ signoff: $(VENV)/ready
 check: test signoff
 
 # Run the two-tone at -45 and -40 dBm per tone, high range, every corner
-twotone: $(VENV)/ready
+twotone: $(VENV)/ready layout
 	signoff sim signoff/downmix.toml twotone --corner $(CORNERS) -j $(JOBS) --out build/twotone
 
 # Run the 30-seed tone bench in both ranges at every corner
-mismatch: $(VENV)/ready
+mismatch: $(VENV)/ready layout
 	signoff sim signoff/downmix.toml tone --corner $(CORNERS) --samples 30 --at hi=1,0 -j $(JOBS) --out build/mismatch
 
 # Ramp the supply from 0 in 1 us and compare with a run from the operating point
-startup: $(VENV)/ready
+startup: $(VENV)/ready layout
 	signoff sim signoff/downmix.toml startup --corner $(CORNERS) -j $(JOBS) --out build/startup
 
 # Run the shortest benches at the crossed corners
-crossed: $(VENV)/ready
+crossed: $(VENV)/ready layout
 	signoff sim benches/crossed.toml tone step ifpole --corner $(CROSSED) --samples 0 --at hi=1 -j $(JOBS) --out build/crossed
 
 clean:
