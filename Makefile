@@ -10,7 +10,7 @@ JOBS ?= $(shell nproc)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PLOT := $(if $(PYTHON_EXE),$(PYTHON_EXE),klayout -zz -r)
 
-.PHONY: all sim test signoff check twotone mismatch startup crossed layout layout-png clean
+.PHONY: all sim test signoff check twotone mismatch startup crossed layout extract layout-png clean
 
 all: sim
 
@@ -22,7 +22,7 @@ $(VENV)/ready: requirements.txt
 
 # Simulate the typical corner in both ranges, without mismatch
 # Every bench runs even when a row is missed, and the exit code says whether any was.
-sim: $(VENV)/ready layout
+sim: $(VENV)/ready extract
 	@status=0; \
 	signoff sim signoff/downmix.toml tone --corner tt --samples 0 --at hi=1,0 -j $(JOBS) --out build/sim/tone || status=$$?; \
 	signoff sim signoff/downmix.toml step --corner tt --out build/sim/step || status=$$?; \
@@ -32,6 +32,11 @@ sim: $(VENV)/ready layout
 # Draw the core
 layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
+
+# Extract the core, and merge its fingers back into devices for the whole-mixer runs
+extract: layout
+	signoff extract signoff/core.toml core
+	$(PYTHON_BOOT) layout/merge_fingers.py build/extracted/core.spice build/extracted/core_merged.spice
 
 # Plot the drawn core
 layout-png: layout
@@ -43,7 +48,7 @@ test: $(VENV)/ready
 
 # Sign off every configuration, then list the open items
 # The list is printed whether or not a run failed, and a failed run still fails.
-signoff: $(VENV)/ready layout
+signoff: $(VENV)/ready extract
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
@@ -56,19 +61,19 @@ signoff: $(VENV)/ready layout
 check: test signoff
 
 # Run the two-tone at -45 and -40 dBm per tone, high range, every corner
-twotone: $(VENV)/ready layout
+twotone: $(VENV)/ready extract
 	signoff sim signoff/downmix.toml twotone --corner $(CORNERS) -j $(JOBS) --out build/twotone
 
 # Run the 30-seed tone bench in both ranges at every corner
-mismatch: $(VENV)/ready layout
+mismatch: $(VENV)/ready extract
 	signoff sim signoff/downmix.toml tone --corner $(CORNERS) --samples 30 --at hi=1,0 -j $(JOBS) --out build/mismatch
 
 # Ramp the supply from 0 in 1 us and compare with a run from the operating point
-startup: $(VENV)/ready layout
+startup: $(VENV)/ready extract
 	signoff sim signoff/downmix.toml startup --corner $(CORNERS) -j $(JOBS) --out build/startup
 
 # Run the shortest benches at the crossed corners
-crossed: $(VENV)/ready layout
+crossed: $(VENV)/ready extract
 	signoff sim benches/crossed.toml tone step ifpole --corner $(CROSSED) --samples 0 --at hi=1 -j $(JOBS) --out build/crossed
 
 clean:
