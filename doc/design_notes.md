@@ -42,3 +42,11 @@ The low-range transmission gate (4/0.13 and 8/0.13) has about 1 kohm of on-resis
 ## The degeneration resistor's current density was misread
 
 The first cut widened the rsil degeneration from 2 to 6 um, in the belief that the resistor model had warned of its current density at 0.55 mA. Checked against the kit's model, no such warning exists at these currents. The kit's rsil and rppd cards leave the r3_cmc parameter jmax at its default of 100 A/um, so the model warns only above 100 A per um of width, and a 2 um rsil carrying 0.55 mA and a 6 um rsil carrying 0.65 mA printed no warning in an operating point and a transient run here (ngspice 45, tt). The model therefore gives no current-density bound, and the width of a degeneration resistor is chosen for its value, its mismatch and its corner spread alone.
+
+## The extracted core ran seven times slower
+
+Magic writes every finger of a generated device as a device of its own, so the extracted core held 270 transistors against the schematic's 38, and one tone run on it took 7.0 minutes against 48 s on the schematic (tt, one thread). A whole `signoff run` would have taken about seven times the CPU budget of CI. The fix is `layout/merge_fingers.py`, which writes identical fingers on the same four nets back as one device with `m`, and drops dummies whose four terminals sit on one rail. The configuration takes that netlist as the core's extraction (`extracted`), and signoff still matches it against the schematic and compares its capacitance with its own extraction. It gives 46 devices, and the tone run's gain agrees with the unmerged netlist's within 0.002 dB (12.487 and 12.485 dB, tt, first sizing). A first version merged the fingers with `ng` instead, which moved the IF pole from 0.54 to 0.62 GHz, because the model's multi-finger geometry is not that of separate fingers. With `m` the pole and gain are those of the unmerged netlist, and the kit's mismatch model divides the threshold spread by the square root of `m`, as it would for the separate fingers' sum.
+
+## The core's wiring went into the schematic's place
+
+The first drawing of the core routed every net as a full-width track with spines at the sides. Its extraction put about 114 fF on each IF node and 121 fF on each finger node, against the schematic's estimates of 15 and 10 fF, and cost about 1.25 dB of the core's current gain at 490 MHz at tt. The wire estimates had to leave `cells/core.sp` anyway, because LVS refuses ideal elements in a schematic.
