@@ -45,7 +45,7 @@ The first cut widened the rsil degeneration from 2 to 6 um, in the belief that t
 
 ## The extracted core ran seven times slower
 
-Magic writes every finger of a generated device as a device of its own, so the extracted core held 270 transistors against the schematic's 38, and one tone run on it took 7.0 minutes against 48 s on the schematic (tt, one thread). A whole `signoff run` would have taken about seven times the CPU budget of CI. The fix is `layout/merge_fingers.py`, which writes identical fingers on the same four nets back as one device with `m`, and drops dummies whose four terminals sit on one rail. The configuration takes that netlist as the core's extraction (`extracted`), and signoff still matches it against the schematic and compares its capacitance with its own extraction. It gives 46 devices, and the tone run's gain agrees with the unmerged netlist's within 0.002 dB (12.487 and 12.485 dB, tt, first sizing). A first version merged the fingers with `ng` instead, which moved the IF pole from 0.54 to 0.62 GHz, because the model's multi-finger geometry is not that of separate fingers. With `m` the pole and gain are those of the unmerged netlist, and the kit's mismatch model divides the threshold spread by the square root of `m`, as it would for the separate fingers' sum.
+Magic writes every finger of a generated device as a device of its own, so the extracted core held 270 transistors against the schematic's 36, and one tone run on it took 7.0 minutes against 48 s on the schematic (tt, one thread). A whole `signoff run` would have taken about seven times the CPU budget of CI. The fix is `layout/merge_fingers.py`, which writes identical fingers on the same four nets back as one device with `m`, and drops dummies whose four terminals sit on one rail. The configuration takes that netlist as the core's extraction (`extracted`), and signoff still matches it against the schematic and compares its capacitance with its own extraction. It gives 46 devices, and the tone run's gain agrees with the unmerged netlist's within 0.002 dB (12.487 and 12.485 dB, tt, first sizing). A first version merged the fingers with `ng` instead, which moved the IF pole from 0.54 to 0.62 GHz, because the model's multi-finger geometry is not that of separate fingers. With `m` the pole and gain are those of the unmerged netlist, and the kit's mismatch model divides the threshold spread by the square root of `m`, as it would for the separate fingers' sum.
 
 ## The core's wiring went into the schematic's place
 
