@@ -2,10 +2,10 @@
 .subckt bias iref vbias ifp ifn vcm vdd vss
 
 * transconductor replica
-* one twelfth of a pair side at one twelfth of its current, with its source
-* resistor scaled up by 12 for the degeneration and the coil's drop
+* one 24th of a pair side at one 24th of its current, with its source
+* resistor scaled up by 24 for the degeneration and the coil's drop
 xmr iref iref sr vss sg13_lv_nmos w=12u l=0.3u ng=1
-xrr sr vss vss rsil w=1u l=60u
+xrr sr vss vss rppd w=1u l=5.35u
 
 * bias filter
 * keeps the iref pin's noise and LO pickup off the transconductor gates

@@ -7,17 +7,22 @@ xinvp hib hi vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * diode and bypass units, ifp side
 * Every unit is the same device, so the bypass units carry the diode's DC by
-* matching and the finger carries N times it.
+* matching and the finger carries N times it. The fourth bypass unit has its
+* gate on vcm in both ranges, so the diode keeps a fifth of I_IF. More fixed
+* units buy gain but cost the mirror's IIP3 dB for dB, and one is the most
+* that holds -9 dBm at ff_cold.
 xdp ifp ifp vdd vdd sg13_lv_pmos w=24u l=0.18u ng=8
 xbp1 ifp bgp vdd vdd sg13_lv_pmos w=24u l=0.18u ng=8
 xbp2 ifp bgp vdd vdd sg13_lv_pmos w=24u l=0.18u ng=8
 xbp3 ifp bgp vdd vdd sg13_lv_pmos w=24u l=0.18u ng=8
+xbp4 ifp vcm vdd vdd sg13_lv_pmos w=24u l=0.18u ng=8
 
 * range switches, ifp side
 * The vcm switches must hold the bypass gates at AC ground against the
 * bypass units' gate-drain capacitance, or the bypass carries IF and N falls.
-xshpn bgp hi vcm vss sg13_lv_nmos w=16u l=0.13u ng=4
-xshpp bgp hib vcm vdd sg13_lv_pmos w=32u l=0.13u ng=8
+* At half this width the gates carried 2.3 to 3.2 percent of the IF swing.
+xshpn bgp hi vcm vss sg13_lv_nmos w=32u l=0.13u ng=8
+xshpp bgp hib vcm vdd sg13_lv_pmos w=64u l=0.13u ng=16
 xslpn bgp hib ifp vss sg13_lv_nmos w=4u l=0.13u
 xslpp bgp hi ifp vdd sg13_lv_pmos w=8u l=0.13u
 
@@ -39,10 +44,11 @@ xdn ifn ifn vdd vdd sg13_lv_pmos w=24u l=0.18u ng=8
 xbn1 ifn bgn vdd vdd sg13_lv_pmos w=24u l=0.18u ng=8
 xbn2 ifn bgn vdd vdd sg13_lv_pmos w=24u l=0.18u ng=8
 xbn3 ifn bgn vdd vdd sg13_lv_pmos w=24u l=0.18u ng=8
+xbn4 ifn vcm vdd vdd sg13_lv_pmos w=24u l=0.18u ng=8
 
 * range switches, ifn side
-xshnn bgn hi vcm vss sg13_lv_nmos w=16u l=0.13u ng=4
-xshnp bgn hib vcm vdd sg13_lv_pmos w=32u l=0.13u ng=8
+xshnn bgn hi vcm vss sg13_lv_nmos w=32u l=0.13u ng=8
+xshnp bgn hib vcm vdd sg13_lv_pmos w=64u l=0.13u ng=16
 xslnn bgn hib ifn vss sg13_lv_nmos w=4u l=0.13u
 xslnp bgn hi ifn vdd sg13_lv_pmos w=8u l=0.13u
 

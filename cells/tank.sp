@@ -9,5 +9,5 @@ rtank coil vss 15.3
 * tuning capacitor
 * Sized by an AC sweep of the tail node, to resonate at 2.44 GHz with the
 * pair's source junctions and wiring.
-xctank tail vss cap_cmim w=17.2u l=17.2u
+xctank tail vss cap_cmim w=22.3u l=22.3u
 .ends tank
