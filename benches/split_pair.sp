@@ -1,7 +1,7 @@
 Transconductor IM3 from a DC sweep with an ideal tail
 .param vdd = 1.2
-.param iif = 0.6m
-.param vdrain = 0.37
+.param iif = 1.2m
+.param vdrain = 0.3
 
 * pair and its gate bias
 xbias iref vbias ifp ifn vcm vdd 0 bias

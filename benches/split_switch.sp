@@ -32,7 +32,7 @@ xload bbip bbin bbqp bbqn vss load
 .ends downmix
 
 .param hi = 1
-.param iif = 0.615m
+.param iif = 0.9m
 .param kx = 10m
 .param cx = 0
 .param wsw = 24u
