@@ -27,11 +27,12 @@ set cap_switch {64 0.13 16}
 
 # Wiring rules, in um
 set grid 0.005
-set channel_pitch 0.8
-set spine_width 0.6
-set spine_pitch 1.2
+set track_pitch 0.6
+set channel_margin 0.7
+set row_gap 0.8
+set range_gap 1.2
 set well_gap 3.0
-set row_gap 0.9
+set cap_gap 3.0
 
 set out build/layout
 file mkdir $out/cells
@@ -52,17 +53,83 @@ proc via {layer x y} {
     rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
+# Keep every piece of Metal3 with its net, so that later wires keep clear of it
+set metal3 {}
+proc wire3 {net x1 y1 x2 y2} {
+    global metal3
+    rect metal3 $x1 $y1 $x2 $y2
+    lappend metal3 [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}] $net]
+}
+
+# Give the span of a vertical Metal3 wire between two via centres, long enough for the area rule
+proc span {y1 y2} {
+    set low [expr {min($y1, $y2) - 0.145}]
+    set high [expr {max($y1, $y2) + 0.145}]
+    if {$high - $low < 0.75} {
+        set low [expr {($low + $high) / 2.0 - 0.375}]
+        set high [expr {$low + 0.75}]
+    }
+    return [list $low $high]
+}
+
+proc vertical {net x y1 y2} {
+    lassign [span $y1 $y2] low high
+    wire3 $net [expr {$x - 0.1}] $low [expr {$x + 0.1}] $high
+}
+
+# Tell whether a vertical wire at x keeps its spacing to the Metal3 of other nets
+proc clear {net x y1 y2 {space 0.21}} {
+    global metal3
+    lassign [span $y1 $y2] low high
+    foreach shape $metal3 {
+        lassign $shape a b c d other
+        if {$other ne $net && $a < $x + 0.1 + $space && $c > $x - 0.1 - $space &&
+                $b < $high + $space && $d > $low - $space} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# Pick the first of the places whose wire keeps clear, or fail
+proc pick {net places y1 y2} {
+    foreach x $places {
+        if {[clear $net $x $y1 $y2]} {
+            return $x
+        }
+    }
+    error "no clear place for a $net wire near [lindex $places 0] um"
+}
+
+# Note where a wire lands on a trunk, which is drawn once every landing is known
+set trunks [dict create]
+set pads [dict create]
+proc land {net layer y x} {
+    global trunks pads
+    dict lappend trunks [list $net $layer $y] $x
+    if {$layer eq "metal5"} {
+        dict lappend pads $y $x
+    }
+    via via3 $x $y
+}
+
 # Make one generated device per size, and note its geometry
-# The finger and gate positions are read back from the generated cell's
-# labels, and the gate contacts on the side of the row's channel are used.
-proc device {type size} {
+# Gates are contacted at both ends, because the generator's pSD falls short
+# of a gate end that has no contact. The guard ring is contacted on its sides
+# only, or on its bottom too where a row's rings are joined there. The
+# generator's gtc draws the bottom ring contact and gbc the top one. Its own
+# Metal2 is left off the fingers and gates, which are strapped here only
+# where needed. It labels every strip but the last.
+proc device {type size bottom} {
     global devices geometry out
     lassign $size w l nf
-    set key "$type $size"
+    set key "$type $size $bottom"
     if {![info exists devices($key)]} {
         box values 0 0 0 0
         magic::gencell sg13g2::$type probe w [expr {$w / double($nf)}] l $l nf $nf \
-            guard 1 conn_gates 1 viagl 100 viagr 100
+            guard 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0 viagl 100 viagr 100 \
+            gtc $bottom gbc 0
         select cell probe
         set name [instance list celldef probe]
         delete
@@ -72,229 +139,242 @@ proc device {type size} {
         set text [read $file]
         close $file
         set scale 0.01
-        regexp {magscale (\d+) (\d+)} $text -> up down
-        if {[info exists up]} {
+        if {[regexp {magscale (\d+) (\d+)} $text -> up down]} {
             set scale [expr {0.01 * $up / $down}]
         }
-        regexp {rlabel \S+ (\S+) (\S+) \S+ \S+ \S+ D0?\n} $text -> drain_x finger_y
-        regexp {rlabel \S+ (\S+) \S+ \S+ \S+ \S+ S1?\n} $text -> source_x
-        regexp {rlabel \S+ \S+ (\S+) \S+ \S+ \S+ G\n} $text -> gate_y
+        set strips {}
+        foreach {match x y label} [regexp -all -inline \
+                {rlabel \S+ (-?\d+) (-?\d+) \S+ \S+ \S+ (\S+)} $text] {
+            if {[regexp {^[DS]\d*$} $label]} {
+                lappend strips [expr {$x * $scale}]
+                set middle [expr {$y * $scale}]
+            } elseif {$label eq "G"} {
+                set bar [expr {$y * $scale}]
+            }
+        }
+        set strips [lsort -real $strips]
+        while {[llength $strips] <= $nf} {
+            lappend strips [expr {2 * [lindex $strips end] - [lindex $strips end-1]}]
+        }
         lassign [cellname property $name FIXED_BBOX] x1 y1 x2 y2
         set devices($key) $name
         set geometry($name) [dict create finger [expr {$w / double($nf)}] nf $nf \
-            pitch [expr {($source_x - $drain_x) * $scale}] half_x $x2 \
-            ring_bottom $y1 ring_top $y2 middle [expr {$finger_y * $scale}] \
-            bar [expr {abs($gate_y) * $scale}]]
+            strips $strips pitch [expr {[lindex $strips 1] - [lindex $strips 0]}] \
+            half_x $x2 low $y1 high $y2 middle $middle bar [expr {$bar - $middle}]]
     }
     return $devices($key)
 }
 
-# Stack each row's tracks in this order, bottom up
-# Each IF node lies next to the other side's finger node, which swings in
-# phase with it, and never next to the other IF node. A right-hand row
-# stacks its nets as the left-hand one does.
-set net_order {vss ifp bgp cbp fn vdd vcm hib hi fp cbn bgn ifn \
-    bbip bbqn bbin bbqp lo2ip lo2qn lo2in lo2qp}
-
-proc rank {net side} {
-    global net_order
-    if {$side eq "right"} {
-        set net [string map {ifn ifp bgn bgp cbn cbp fn fp} $net]
+# Strap the strips of one net on Metal2, out to the guard ring when the net is the body
+# A single strip gets a pad long enough for the area rule, grown in the given direction.
+proc strap {strips y wide left right direction} {
+    foreach x $strips {
+        via via1 $x $y
     }
-    return [lsearch $net_order $net]
+    if {$wide} {
+        rect metal2 $left [expr {$y - 0.1}] $right [expr {$y + 0.1}]
+    } elseif {[llength $strips] == 1} {
+        set x [lindex $strips 0]
+        rect metal2 [expr {$x - 0.145}] [expr {$y - $direction * 0.1}] [expr {$x + 0.145}] [expr {$y + $direction * 0.4}]
+    } else {
+        rect metal2 [expr {[lindex $strips 0] - 0.145}] [expr {$y - 0.1}] \
+            [expr {[lindex $strips end] + 0.145}] [expr {$y + 0.1}]
+    }
 }
 
-proc ordered {nets side} {
-    set ranked [lmap net [lsort -unique $nets] {list [rank $net $side] $net}]
-    return [lmap pair [lsort -integer -index 0 $ranked] {lindex $pair 1}]
+# Take a wire from Metal2 at (x, y) up to its net's trunk
+proc rise {net x y trunk} {
+    lassign $trunk layer level
+    via via2 $x $y
+    vertical $net $x $y $level
+    land $net $layer $level $x
 }
 
-proc without {nets drop} {
-    set kept {}
-    foreach net $nets {
-        if {$net ni $drop} {
-            lappend kept $net
-        }
-    }
-    return $kept
-}
-
-# Spread the tracks over the fingers, clear of the gate contacts
-proc track_places {count low high} {
-    foreach width {0.3 0.2} space {0.24 0.21} {
-        set shrink [expr {$width > 0.2 ? 0.05 : 0}]
-        set first [expr {$low + $shrink}]
-        set last [expr {$high - $shrink}]
-        if {$count == 1 || ($last - $first) / ($count - 1) >= $width + $space} {
-            break
-        }
-    }
-    if {$count > 1 && ($last - $first) / ($count - 1) < $width + $space} {
-        error "$count tracks do not fit between $low and $high um"
-    }
-    set places {}
-    for {set i 0} {$i < $count} {incr i} {
-        lappend places [expr {$count == 1 ? ($first + $last) / 2.0 : $first + ($last - $first) * $i / ($count - 1)}]
-    }
-    return [list $width $places]
-}
-
-proc widen {name net at} {
-    upvar $name span
-    lassign [dict get $span $net] x1 x2 width
-    dict set span $net [list [expr {min($x1, $at - 0.3)}] [expr {max($x2, $at + 0.3)}] $width]
-}
-
-# Sum up a row: its defs, width, ring extent and nets
-proc survey {units channel side} {
-    global geometry well_gap
+# Place a row of devices and wire it to its trunks
+# Each unit is {name type size inner gate outer bulk}: the inner net takes
+# the odd strips, which are the fewer and lie away from the ring. Base is the
+# y of the row's edge away from the gates, orient is 1 with the gates on top
+# and -1 with them below, and trunk maps a net to its {layer y}.
+proc row {units align x base orient trunk {gap 0}} {
+    global geometry well_gap straps
+    set straps [dict create]
+    set top [expr {$orient > 0}]
     set defs {}
     set width 0
-    set top 0
-    set bottom 0
     set bulk ""
-    set sd_nets {}
-    set gate_nets {}
+    set height 0
     foreach unit $units {
-        lassign $unit name type size drain gate source body
-        set def [device $type $size]
+        lassign $unit name type size inner gate outer body
+        set def [device $type $size [expr {$gap > 0}]]
         lappend defs $def
-        if {$bulk ne "" && $body ne $bulk} {
-            set width [expr {$width + $well_gap}]
+        if {$bulk ne ""} {
+            set width [expr {$width + ($body ne $bulk ? $well_gap : $gap)}]
         }
         set bulk $body
-        set width [expr {$width + 2 * [dict get $geometry($def) half_x]}]
-        set top [expr {max($top, [dict get $geometry($def) ring_top])}]
-        set bottom [expr {min($bottom, [dict get $geometry($def) ring_bottom])}]
-        lappend sd_nets $drain $source $body
-        lappend gate_nets $gate
+        dict with geometry($def) {}
+        set width [expr {$width + 2 * $half_x}]
+        set height [expr {max($height, $high - $low)}]
     }
-    set sd_nets [ordered $sd_nets $side]
-    set gate_nets [ordered [without $gate_nets $sd_nets] $side]
-    return [list $defs $width $top $bottom $sd_nets $gate_nets]
-}
-
-# Measure a row below and above its centre line
-proc reach {units channel} {
-    global channel_pitch
-    lassign [survey $units $channel both] defs width top bottom sd_nets gate_nets
-    set lane [expr {0.75 + [llength $gate_nets] * $channel_pitch + 0.4}]
-    if {$channel eq "above"} {
-        return [list [expr {1.0 - $bottom}] [expr {$top + $lane}]]
-    }
-    return [list [expr {$lane - $bottom}] [expr {$top + 1.0}]]
-}
-
-# Place a row of devices with shared guard rings, and wire it to tracks
-# Each unit is {name type size drain gate source bulk}. Align says whether x
-# is the row's left edge, right edge or centre, which also sets the spines
-# that its tracks reach. The gate channel lies above or below the row.
-proc row {units align x y channel} {
-    global geometry tracks channel_pitch well_gap
-    switch $align {
-        left {set side right}
-        right {set side left}
-        default {set side both}
-    }
-    lassign [survey $units $channel $side] defs width top bottom sd_nets gate_nets
     switch $align {
         left {set left $x}
         right {set left [expr {$x - $width}]}
         default {set left [expr {$x - $width / 2.0}]}
     }
-    set direction [expr {$channel eq "above" ? 1 : -1}]
 
-    # Find the span that every finger covers, clear of the gate pads
-    set low -1e9
-    set high 1e9
-    foreach def $defs {
-        dict with geometry($def) {
-            set reach [expr {$finger / 2.0 - 0.28}]
-            set low [expr {max($low, $middle - $reach)}]
-            set high [expr {min($high, $middle + $reach)}]
-            set high [expr {min($high, $bar - 0.46)}]
-            set low [expr {max($low, -$bar + 0.46)}]
-        }
-    }
-    lassign [track_places [llength $sd_nets] $low $high] track_width places
-    set level [dict create]
-    set span [dict create]
-    foreach net $sd_nets place $places {
-        dict set level $net [expr {$y + $place}]
-        dict set span $net [list 1e9 -1e9 $track_width]
-    }
-    set edge [expr {$direction > 0 ? $top : $bottom}]
-    set count [llength $gate_nets]
-    for {set i 0} {$i < $count} {incr i} {
-        set net [lindex $gate_nets [expr {$direction > 0 ? $i : $count - 1 - $i}]]
-        dict set level $net [expr {$y + $edge + $direction * (0.75 + $i * $channel_pitch)}]
-        dict set span $net [list 1e9 -1e9 0.3]
-    }
-
-    # Place the devices and drop vias onto the tracks
     set cursor $left
     set bulk ""
+    set spans {}
     foreach unit $units def $defs {
-        lassign $unit name type size drain gate source body
+        lassign $unit name type size inner gate outer body
         dict with geometry($def) {}
-        if {$bulk ne "" && $body ne $bulk} {
-            set cursor [expr {$cursor + $well_gap}]
+        if {$bulk ne ""} {
+            set cursor [expr {$cursor + ($body ne $bulk ? $well_gap : $gap)}]
         }
         set bulk $body
         set center [expr {$cursor + $half_x}]
         set cursor [expr {$cursor + 2 * $half_x}]
+        set origin [expr {$base - ($top ? $low : $high)}]
         box values 0 0 0 0
-        getcell $def child 0 0 parent [um $center] [um $y]
+        getcell $def child 0 0 parent [um $center] [um $origin]
         identify $name
+        lappend spans [list [expr {$center - $half_x}] [expr {$center + $half_x}] \
+            [expr {$origin + $low}] [expr {$origin + $high}] $body]
 
-        # Join the source and drain fingers
+        # Strap the inner and outer strips
+        set mid [expr {$origin + $middle}]
+        set gate_y [expr {$mid + $orient * $bar}]
+        set offset [expr {min(0.9, max(0.25, $finger / 2.0 - 0.55))}]
+        set inner_y [expr {$mid - $orient * $offset}]
+        set outer_y [expr {$mid + $orient * $offset}]
+        set xs [lmap at $strips {expr {$center + $at}}]
+        set odd {}
+        set even {}
         for {set k 0} {$k <= $nf} {incr k} {
-            set at [expr {$center + ($k - $nf / 2.0) * $pitch}]
-            set net [expr {$k % 2 ? $source : $drain}]
-            via via2 $at [dict get $level $net]
-            widen span $net $at
+            lappend [expr {$k % 2 ? "odd" : "even"}] [lindex $xs $k]
+        }
+        set ring_left [expr {$center - $half_x - 0.1}]
+        set ring_right [expr {$center + $half_x + 0.1}]
+        strap $odd $inner_y [expr {$inner eq $body}] $ring_left $ring_right [expr {-$orient}]
+        strap $even $outer_y [expr {$outer eq $body}] $ring_left $ring_right $orient
+        foreach net [list $inner $outer] level [list $inner_y $outer_y] first [list [lindex $odd 0] [lindex $even 0]] {
+            set from $ring_left
+            set to $ring_right
+            if {[dict exists $straps $net]} {
+                lassign [dict get $straps $net] first - from to
+                set from [expr {min($from, $ring_left)}]
+                set to [expr {max($to, $ring_right)}]
+            }
+            dict set straps $net [list $first $level $from $to]
         }
 
-        # Tie the guard ring to the bulk
-        foreach at [list [expr {$center - $half_x}] [expr {$center + $half_x}]] {
-            via via2 $at [dict get $level $body]
-            widen span $body $at
+        # Choose the riser places, near the middle and mirrored in rows with the gates below
+        set inner_path {}
+        set outer_path {}
+        if {$nf > 2} {
+            set middle_x [expr {$center - $orient * 0.5 * $pitch}]
+            set order [lsort -real -index 1 [lmap at $xs {list $at [expr {abs($at - $middle_x)}]}]]
+            set order [lmap pair $order {lindex $pair 0}]
+            set odd_order [lmap at $order {expr {[lsearch -real $odd $at] >= 0 ? $at : [continue]}}]
+            set even_order [lmap at $order {expr {[lsearch -real $even $at] >= 0 ? $at : [continue]}}]
+            set fingers {}
+            for {set k 0} {$k < $nf} {incr k} {
+                set at [expr {[lindex $xs $k] + 0.5 * $pitch}]
+                lappend fingers [list $at [expr {abs($at - $center - $orient * 0.5 * $pitch)}]]
+            }
+            set gate_places [lmap pair [lsort -real -index 1 $fingers] {lindex $pair 0}]
+        } else {
+            # Single and double fingers leave no room between the strips, so
+            # their source and drain wires step out past the ring.
+            set odd_order [list [lindex $odd 0]]
+            set even_order [list [lindex $even 0]]
+            set inner_path [list [lindex $odd 0] [expr {$center + $half_x + 0.35}]]
+            set outer_path [list [lindex $even 0] [expr {$center - $half_x - 0.35}]]
+            set gate_places [list $center]
         }
 
-        # Take the gate to its track
-        set gate_y $bar
-        set bar [expr {$y + $direction * $gate_y}]
-        set riser [expr {$center + 0.3}]
-        set target [dict get $level $gate]
-        via via2 $center $bar
-        rect metal3 [expr {$center - 0.15}] [expr {$bar - 0.15}] [expr {$center + 0.45}] [expr {$bar + 0.15}]
-        via via3 $riser $bar
-        rect metal4 [expr {$riser - 0.15}] [expr {min($bar, $target) - 0.15}] \
-            [expr {$riser + 0.15}] [expr {max($bar, $target) + 0.15}]
-        via via3 $riser $target
-        widen span $gate $riser
+        # Take the source and drain to their trunks
+        foreach net [list $inner $outer] level [list $inner_y $outer_y] \
+                path [list $inner_path $outer_path] places [list $odd_order $even_order] {
+            if {[dict exists $trunk $net]} {
+                lassign [dict get $trunk $net] layer target
+                if {[llength $path] > 1} {
+                    lassign $path from to
+                    if {![clear $net $to $level $target]} {
+                        error "no clear place for a $net wire at $to um"
+                    }
+                    via via2 $from $level
+                    set reach [expr {$to > $from ? -0.145 : 0.145}]
+                    wire3 $net [expr {$from + $reach}] [expr {$level - 0.1}] \
+                        [expr {$to - $reach}] [expr {$level + 0.1}]
+                    set at $to
+                } else {
+                    set at [pick $net $places $level $target]
+                    via via2 $at $level
+                }
+                vertical $net $at $level $target
+                land $net $layer $target $at
+            }
+        }
 
-        # Widen a single finger's gate pads, which fall under the Metal2 area rule
-        if {$nf == 1} {
-            foreach end {-1 1} {
-                set pad [expr {$y + $end * $gate_y}]
-                rect metal2 [expr {$center - $pitch / 2.0}] [expr {$pad - $end * 0.1}] \
-                    [expr {$center + $pitch / 2.0}] [expr {$pad + $end * 0.2}]
+        # Take the gate up from its bar, and fill out the far bar of a narrow device for the area rule
+        set rise_y [expr {$gate_y + $orient * 0.2}]
+        if {[dict exists $trunk $gate]} {
+            set gate_x [pick $gate $gate_places $rise_y [lindex [dict get $trunk $gate] 1]]
+        } else {
+            set gate_x [lindex $gate_places 0]
+        }
+        rect metal1 [expr {$gate_x - 0.145}] [expr {$gate_y - 0.105}] \
+            [expr {$gate_x + 0.145}] [expr {$gate_y + 0.105}]
+        if {$nf <= 2} {
+            set far_y [expr {$mid - $orient * $bar}]
+            rect metal1 [expr {$center - 0.255}] [expr {$far_y - 0.105}] \
+                [expr {$center + 0.255}] [expr {$far_y + 0.105}]
+        }
+        via via1 $gate_x $gate_y
+        rect metal2 [expr {$gate_x - 0.145}] [expr {$gate_y - $orient * 0.105}] \
+            [expr {$gate_x + 0.145}] [expr {$gate_y + $orient * 0.395}]
+        if {[dict exists $trunk $gate]} {
+            rise $gate $gate_x $rise_y [dict get $trunk $gate]
+        } elseif {$gate eq $outer} {
+            rect metal2 [expr {$gate_x - 0.1}] $gate_y [expr {$gate_x + 0.1}] $outer_y
+        }
+    }
+
+    # Join the rings of spaced units along the edge away from the gates, and their wells
+    # The ring's Metal1 runs on past both ends, where the row is tied.
+    if {$gap > 0} {
+        set edge [expr {$base - $orient * 0.015}]
+        rect metal1 [expr {[lindex $spans 0 0] - 1.5}] [expr {$edge - 0.08}] \
+            [expr {[lindex $spans end 1] + 1.5}] [expr {$edge + 0.08}]
+        if {[string match *pmos* [lindex $units 0 1]]} {
+            foreach this [lrange $spans 0 end-1] next [lrange $spans 1 end] {
+                lassign $this - x1 low1 high1
+                lassign $next x2 - low2 high2
+                rect nwell $x1 [expr {min($low1, $low2) - 0.46}] $x2 [expr {max($high1, $high2) + 0.46}]
             }
         }
     }
+    return [list $left [expr {$left + $width}] $height $spans]
+}
 
-    # Hand the tracks to the spines
-    dict for {net extent} $span {
-        lassign $extent x1 x2 track_width
-        lappend tracks [list $net [dict get $level $net] $x1 $x2 $track_width $side]
+# Lay a pair of Metal3 columns from y1 to y2, mirrored about the centre line,
+# at the first place outward from the wanted x that keeps clear on both sides
+proc column_pair {net wanted y1 y2} {
+    set mirrored [string map {ifp ifn bgp bgn cbp cbn fp fn} $net]
+    for {set step 0} {$step < 400} {incr step} {
+        set x [expr {$wanted - $step * 0.05}]
+        if {[clear $net $x $y1 $y2 0.3] && [clear $mirrored [expr {-$x}] $y1 $y2 0.3]} {
+            vertical $net $x $y1 $y2
+            vertical $mirrored [expr {-$x}] $y1 $y2
+            return $x
+        }
     }
-    return [list $left [expr {$left + $width}]]
+    error "no clear column pair for $net near $wanted um"
 }
 
 load core -silent
 tech unlock *
-set tracks {}
+set straps [dict create]
 
 # Arrange the mirror units of both sides in two rows
 # Each row holds every role once a unit, and the second row is the first with
@@ -342,7 +422,7 @@ set switch [list $switch_w $switch_l $switch_nf]
 set switches {}
 foreach finger {p n} outputs {{bbip bbqn bbin bbqp} {bbin bbqp bbip bbqn}} {
     foreach phase {lo2ip lo2qn lo2in lo2qp} output $outputs {
-        lappend switches [list xs$finger$phase sg13_lv_pmos $switch $output $phase f$finger f$finger]
+        lappend switches [list xs$finger$phase sg13_lv_pmos $switch f$finger $phase $output f$finger]
     }
 }
 
@@ -356,141 +436,269 @@ set range_nmos [list \
     [list xlow_nmos_p sg13_lv_nmos $low_n bgp hib ifp vss]]
 proc other_side {units} {
     lreverse [lmap unit $units {
-        lassign $unit name type size drain gate source body
+        lassign $unit name type size inner gate outer body
         set map {ifp ifn bgp bgn cbp cbn}
-        list [regsub {p$} $name n] $type $size [string map $map $drain] \
-            $gate [string map $map $source] $body
+        list [regsub {p$} $name n] $type $size [string map $map $inner] \
+            $gate [string map $map $outer] $body
     }]
 }
-set inverter_pmos [list [list xinv_pmos sg13_lv_pmos $inverter_p hib hi vdd vdd]]
-set inverter_nmos [list [list xinv_nmos sg13_lv_nmos $inverter_n hib hi vss vss]]
+set pmos_row [concat $range_pmos [list [list xinv_pmos sg13_lv_pmos $inverter_p hib hi vdd vdd]] \
+    [other_side $range_pmos]]
+set nmos_row [concat $range_nmos [list [list xinv_nmos sg13_lv_nmos $inverter_n hib hi vss vss]] \
+    [other_side $range_nmos]]
 
-# Stack the rows from the LO2 switches up
-set edges {}
-lassign [reach $switches below] below above
-set y $below
-lappend edges [row $switches center 0 $y below]
-set y [expr {$y + $above}]
+# Give the LO2 lines Metal4 and the outputs Metal5, below the switches
+set trunk_s [dict create]
+set level 0
+foreach net {lo2qp bbqp lo2in bbin lo2qn bbqn lo2ip bbip} {
+    dict set trunk_s $net [list [expr {[string match lo2* $net] ? "metal4" : "metal5"}] $level]
+    set level [expr {$level + $track_pitch}]
+}
 
-lassign [reach [lindex $mirror_rows 0] below] below above
-set y [expr {$y + $below}]
-lappend edges [row [lindex $mirror_rows 0] center 0 $y below]
-set lower_top [lindex [survey [lindex $mirror_rows 0] below both] 2]
-set upper_bottom [lindex [survey [lindex $mirror_rows 1] above both] 3]
-set y [expr {$y + $lower_top + $row_gap - $upper_bottom}]
-lappend edges [row [lindex $mirror_rows 1] center 0 $y above]
-set y [expr {$y + [lindex [reach [lindex $mirror_rows 1] above] 1]}]
+# Place the LO2 switches with their gates down
+set switch_def [device sg13_lv_pmos $switch 0]
+set switch_height [expr {[dict get $geometry($switch_def) high] - [dict get $geometry($switch_def) low]}]
+set switch_base [expr {$level - $track_pitch + $channel_margin + $switch_height}]
+lassign [row $switches center 0 $switch_base -1 $trunk_s] switch_left switch_right
+set fp_strap [dict get $straps fp]
 
-foreach {units kind} [list $range_pmos pair $inverter_pmos single $inverter_nmos single $range_nmos pair] {
-    if {$kind eq "single"} {
-        lassign [reach $units above] below above
-        set y [expr {$y + $below}]
-        lappend edges [row $units center 0 $y above]
-    } else {
-        lassign [reach $units above] below above
-        set y [expr {$y + $below}]
-        lappend edges [row $units right -1.5 $y above]
-        lappend edges [row [other_side $units] left 1.5 $y above]
+# Place the two mirror rows, gates outward, with the finger nodes between them
+# The trunks of a row sit over its units, measured from the finger middle
+# outward. The second row has the sides exchanged, so each side's nets see
+# the same surroundings over the pair of rows.
+set unit_def [device sg13_lv_pmos $unit 0]
+dict with geometry($unit_def) {
+    set unit_height [expr {$high - $low}]
+    set unit_below [expr {$middle - $low}]
+    set unit_above [expr {$high - $middle}]
+}
+set outward [expr {$fixed_count > 0 ? 0.9 : 0}]
+set base0 [expr {$switch_base + 1.8 + $outward + $unit_height}]
+set base1 [expr {$base0 + $row_gap}]
+set mid0 [expr {$base0 - $unit_above}]
+set mid1 [expr {$base1 + $unit_below}]
+set finger_level [expr {$base0 + $row_gap / 2.0}]
+set mirror_trunks {ifp {metal5 -1.0} bgp {metal4 -0.3} bgn {metal4 0.9} ifn {metal5 1.8} vcm {metal4 2.7}}
+foreach index {0 1} mid [list $mid0 $mid1] orient {-1 1} {
+    set trunk [dict create fp [list metal4 [expr {$finger_level - 0.7}]] \
+        fn [list metal4 [expr {$finger_level + 0.7}]]]
+    dict for {net place} $mirror_trunks {
+        if {$index == 0} {
+            set net [string map {ifp ifn ifn ifp bgp bgn bgn bgp} $net]
+        }
+        lassign $place layer offset
+        dict set trunk $net [list $layer [expr {$mid + $orient * $offset}]]
     }
-    set y [expr {$y + $above}]
+    set mirror_trunk($index) $trunk
+    set base [expr {$index ? $base1 : $base0}]
+    lassign [row [lindex $mirror_rows $index] center 0 $base $orient $trunk] mirror_left mirror_right
+    set mirror_strap($index) [dict get $straps vdd]
 }
-set rows_top $y
+set mirror_top [expr {$base1 + $unit_height + $outward}]
 
-# Set the spines at both sides of the rows
-set left_spines {fp ifp bgp vcm vdd hib hi vss cbp}
-set right_spines {fn ifn bgn vcm vdd hib hi vss cbn}
-set row_left [tcl::mathfunc::min {*}[lmap edge $edges {lindex $edge 0}]]
-set row_right [tcl::mathfunc::max {*}[lmap edge $edges {lindex $edge 1}]]
-set spine_x [dict create]
-foreach net $left_spines {
-    set row_left [expr {$row_left - $spine_pitch}]
-    dict lappend spine_x $net $row_left
-}
-foreach net $right_spines {
-    set row_right [expr {$row_right + $spine_pitch}]
-    dict lappend spine_x $net $row_right
-}
-
-# Join spine pairs that no centred row joins, above the rows
-foreach net $left_spines {
-    if {$net in $right_spines && ![llength [lsearch -all -inline -index 0 \
-            [lsearch -all -inline -index 5 $tracks both] $net]]} {
-        set rows_top [expr {$rows_top + $channel_pitch}]
-        lappend tracks [list $net $rows_top 0 0 0.3 both]
+# Place the range rows with their gates up, each under a channel of its own
+# The n side's nets share each track with the p side's, on the other half.
+proc range_trunks {level nets} {
+    global track_pitch
+    set trunk [dict create]
+    foreach group $nets {
+        set layer [expr {[llength $group] > 1 ? "metal5" : "metal4"}]
+        foreach net $group {
+            dict set trunk $net [list $layer $level]
+        }
+        set level [expr {$level + $track_pitch}]
     }
+    return [list $trunk [expr {$level - $track_pitch}]]
+}
+proc row_height {units} {
+    global geometry
+    set height 0
+    foreach unit $units {
+        set def [device [lindex $unit 1] [lindex $unit 2] 1]
+        set height [expr {max($height, [dict get $geometry($def) high] - [dict get $geometry($def) low])}]
+    }
+    return $height
+}
+set pmos_base [expr {$mirror_top + 0.8}]
+lassign [range_trunks [expr {$pmos_base + [row_height $pmos_row] + $channel_margin}] \
+    {hib {bgp bgn} hi {ifp ifn} vcm}] trunk_p level
+set nmos_base [expr {$level + $channel_margin}]
+lassign [range_trunks [expr {$nmos_base + [row_height $nmos_row] + $channel_margin}] \
+    {hib {bgp bgn} hi {ifp ifn} vcm {cbp cbn}}] trunk_n level
+lassign [row $pmos_row center 0 $pmos_base 1 $trunk_p $range_gap] pmos_left pmos_right
+lassign [row $nmos_row center 0 $nmos_base 1 $trunk_n $range_gap] nmos_left nmos_right
+set vss_strap [dict get $straps vss]
+
+# Place the low-range capacitors above the rows
+set cap_width [expr {$cap_side + 1.2}]
+set cap_bottom [expr {$level + $cap_gap}]
+
+# Join the rows with Metal3 columns beside the range rows, the n side mirroring the p side
+proc stop {net trunk x} {
+    lassign [dict get $trunk $net] layer level
+    land $net $layer $level $x
+}
+proc level_of {net trunk} {
+    return [lindex [dict get $trunk $net] 1]
 }
 
-# Draw the tracks out to their spines
-set spine_y [dict create]
-foreach track $tracks {
-    lassign $track net level x1 x2 width side
-    set reached {}
-    if {[dict exists $spine_x $net]} {
-        foreach at [dict get $spine_x $net] {
-            if {$side eq "both" || ($side eq "left") == ($at < 0)} {
-                lappend reached $at
-            }
+# Give the lowest or highest level of a net and its other side's net over some trunks
+proc reach {net trunks pick} {
+    set mirrored [string map {ifp ifn bgp bgn cbp cbn fp fn} $net]
+    set levels {}
+    foreach trunk $trunks {
+        foreach name [list $net $mirrored] {
+            lappend levels [level_of $name $trunk]
         }
     }
-    foreach at $reached {
-        set x1 [expr {min($x1, $at - $spine_width / 2.0)}]
-        set x2 [expr {max($x2, $at + $spine_width / 2.0)}]
+    return [tcl::mathfunc::$pick {*}$levels]
+}
+set range_clear [expr {max(-$nmos_left, $nmos_right) + 0.6}]
+
+set if_pad [expr {$cap_bottom - 2.0}]
+set at [column_pair ifp [expr {-$range_clear}] [reach ifp [list $mirror_trunk(0)] min] $if_pad]
+foreach side {p n} x [list $at [expr {-$at}]] {
+    foreach trunk [list $mirror_trunk(0) $mirror_trunk(1) $trunk_p $trunk_n] {
+        stop if$side $trunk $x
     }
-    rect metal3 $x1 [expr {$level - $width / 2.0}] $x2 [expr {$level + $width / 2.0}]
-    foreach at $reached {
-        via via3 $at $level
-        dict lappend spine_y [list $net $at] $level
+    set if_column($side) $x
+}
+
+set at [column_pair bgp [expr {-$range_clear}] [reach bgp [list $mirror_trunk(0)] min] \
+    [reach bgp [list $trunk_n] max]]
+foreach side {p n} x [list $at [expr {-$at}]] {
+    foreach trunk [list $mirror_trunk(0) $mirror_trunk(1) $trunk_p $trunk_n] {
+        stop bg$side $trunk $x
     }
 }
 
-# Place the low-range capacitors above the rows, on their switches' spines
-set cap_width [expr {$cap_side + 1.2}]
-set cap_bottom [expr {$rows_top + 3.0}]
-set cap_left [expr {min(-$cap_width - 1.0, [dict get $spine_x cbp] - 1.5)}]
+foreach net {hi hib vcm} {
+    set low [level_of $net $trunk_p]
+    set joined [list $trunk_p $trunk_n]
+    if {$net eq "vcm" && $fixed_count > 0} {
+        set low [level_of vcm $mirror_trunk(0)]
+        set joined [list $mirror_trunk(0) $mirror_trunk(1) $trunk_p $trunk_n]
+    }
+    set at [column_pair $net [expr {-$range_clear}] $low [level_of $net $trunk_n]]
+    foreach x [list $at [expr {-$at}]] {
+        foreach trunk $joined {
+            stop $net $trunk $x
+        }
+    }
+}
+
+set cb_high [expr {$cap_bottom + 1.0}]
+set at [column_pair cbp [expr {-$range_clear}] [level_of cbp $trunk_n] $cb_high]
+foreach side {p n} x [list $at [expr {-$at}]] {
+    stop cb$side $trunk_n $x
+    set cb_column($side) $x
+}
+
+# Drop each finger node to its switches' strap
+lassign $fp_strap - strap_level strap_left strap_right
+set at [column_pair fp [expr {($strap_left + $strap_right) / 2.0}] $strap_level \
+    [reach fp [list $mirror_trunk(0)] max]]
+foreach side {p n} x [list $at [expr {-$at}]] {
+    via via2 $x $strap_level
+    stop f$side $mirror_trunk(0) $x
+}
+
+# Tie the rows' supplies: the mirror rows at their dummies, the PMOS row's ring from below
+set dummy_x [expr {$mirror_left + [dict get $geometry($unit_def) half_x]}]
+set level0 [lindex $mirror_strap(0) 1]
+set level1 [lindex $mirror_strap(1) 1]
+set at [column_pair vdd $dummy_x $level0 $level1]
+foreach x [list $at [expr {-$at}]] {
+    via via2 $x $level0
+    via via2 $x $level1
+}
+set ring_level [expr {$pmos_base - 0.015}]
+set at [column_pair vdd [expr {$pmos_left - 0.6}] $level1 $ring_level]
+if {$at < $pmos_left - 1.3} {
+    error "no free place to tie the PMOS range row to vdd"
+}
+foreach x [list $at [expr {-$at}]] {
+    via via2 $x $level1
+    rect metal1 [expr {$x - 0.145}] [expr {$ring_level - 0.105}] [expr {$x + 0.145}] [expr {$ring_level + 0.105}]
+    via via1 $x $ring_level
+    rect metal2 [expr {$x - 0.145}] [expr {$ring_level - 0.25}] [expr {$x + 0.145}] [expr {$ring_level + 0.25}]
+    via via2 $x $ring_level
+}
+
+# Draw the trunks, and the Metal4 pads under the Metal5 ones
+set extent [dict create]
+dict for {key places} $trunks {
+    lassign $key net layer level
+    set x1 [expr {[tcl::mathfunc::min {*}$places] - 0.25}]
+    set x2 [expr {[tcl::mathfunc::max {*}$places] + 0.25}]
+    if {$x2 - $x1 < 0.75} {
+        set x1 [expr {($x1 + $x2) / 2.0 - 0.375}]
+        set x2 [expr {$x1 + 0.75}]
+    }
+    rect $layer $x1 [expr {$level - 0.1}] $x2 [expr {$level + 0.1}]
+    if {![dict exists $extent $net]} {
+        dict set extent $net [list $layer $level $x1 $x2]
+    }
+}
+dict for {level places} $pads {
+    set places [lsort -real -unique $places]
+    set start [lindex $places 0]
+    set last $start
+    foreach x [concat [lrange $places 1 end] 1e9] {
+        if {$x - $last > 0.6} {
+            rect metal4 [expr {$start - 0.19}] [expr {$level - 0.19}] [expr {$last + 0.19}] [expr {$level + 0.19}]
+            foreach place $places {
+                if {$place >= $start - 1e-6 && $place <= $last + 1e-6} {
+                    via via4 $place $level
+                }
+            }
+            set start $x
+        }
+        set last $x
+    }
+}
+
+# Draw the capacitors, each over its bottom plate's column
+set cap_left [expr {min(-$cap_width - 1.0, $cb_column(p) - 1.5)}]
 foreach side {p n} corner [list $cap_left [expr {-$cap_left - $cap_width}]] {
     box values [um $corner] [um $cap_bottom] [um $corner] [um $cap_bottom]
     magic::gencell sg13g2::cap_cmim xcl$side w $cap_side l $cap_side lmax $cap_side wmax $cap_side
     select cell xcl$side
     lassign [box values] x1 y1 x2 y2
-    set at [dict get $spine_x cb$side]
-    dict lappend spine_y [list cb$side $at] [expr {$y1 + 1.0}]
-    via via4 $at [expr {$y1 + 1.0}]
+
+    # Tie the bottom plate to its column
+    set at $cb_column($side)
+    rect metal4 [expr {$at - 0.19}] [expr {$cb_high - 0.19}] [expr {$at + 0.19}] [expr {$cb_high + 0.19}]
+    via via3 $at $cb_high
+    via via4 $at $cb_high
 
     # Bring the IF node up to the top plate
-    set at [dict get $spine_x if$side]
-    set pad [expr {$y1 - 2.0}]
-    dict lappend spine_y [list if$side $at] $pad
-    via via4 $at $pad
-    rect metal5 [expr {$at - 0.5}] [expr {$pad - 0.5}] [expr {$at + 0.5}] [expr {$pad + 0.5}]
-    rect via5 [expr {$at - 0.5}] [expr {$pad - 0.5}] [expr {$at + 0.5}] [expr {$pad + 0.5}]
-    rect metal6 [expr {$at - 1.0}] [expr {$pad - 1.0}] [expr {$at + 1.0}] [expr {$y1 + 4.0}]
+    set at $if_column($side)
+    rect metal4 [expr {$at - 0.19}] [expr {$if_pad - 0.19}] [expr {$at + 0.19}] [expr {$if_pad + 0.19}]
+    via via3 $at $if_pad
+    via via4 $at $if_pad
+    rect metal5 [expr {$at - 0.5}] [expr {$if_pad - 0.5}] [expr {$at + 0.5}] [expr {$if_pad + 0.5}]
+    rect via5 [expr {$at - 0.5}] [expr {$if_pad - 0.5}] [expr {$at + 0.5}] [expr {$if_pad + 0.5}]
+    rect metal6 [expr {$at - 1.0}] [expr {$if_pad - 1.0}] [expr {$at + 1.0}] [expr {$y1 + 4.0}]
 }
 
-# Draw the spines
-dict for {key levels} $spine_y {
-    lassign $key net at
-    set y1 [tcl::mathfunc::min {*}$levels]
-    set y2 [tcl::mathfunc::max {*}$levels]
-    rect metal4 [expr {$at - $spine_width / 2.0}] [expr {$y1 - 0.3}] [expr {$at + $spine_width / 2.0}] [expr {$y2 + 0.3}]
-}
-
-# Label a net on the foot of its first spine, or else on the end of its track
+# Label a net on its first trunk, or on its strap
 proc pin {net} {
-    global spine_x spine_y tracks
-    if {[dict exists $spine_x $net]} {
-        set at [lindex [dict get $spine_x $net] 0]
-        set level [expr {[tcl::mathfunc::min {*}[dict get $spine_y [list $net $at]]] - 0.2}]
-        box values [um $at] [um $level] [um $at] [um $level]
-        label $net c metal4
-    } else {
-        set track [lsearch -inline -index 0 $tracks $net]
-        lassign $track name level x1
+    global extent straps
+    if {[dict exists $extent $net]} {
+        lassign [dict get $extent $net] layer level x1
         box values [um [expr {$x1 + 0.1}]] [um $level] [um [expr {$x1 + 0.1}]] [um $level]
-        label $net c metal3
+        label $net c $layer
+    } else {
+        lassign [dict get $straps $net] x level
+        box values [um $x] [um $level] [um $x] [um $level]
+        label $net c metal2
     }
 }
 
 # Label the ports in the schematic's order, then the probed inner nets
+dict set straps vdd $mirror_strap(1)
+dict set straps vss $vss_strap
 set index 0
 foreach net {ifp ifn vcm hi lo2ip lo2in lo2qp lo2qn bbip bbin bbqp bbqn vdd vss} {
     pin $net
