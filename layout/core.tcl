@@ -193,8 +193,9 @@ proc rise {net x y trunk} {
 # Place a row of devices and wire it to its trunks
 # Each unit is {name type size inner gate outer bulk}: the inner net takes
 # the odd strips, which are the fewer and lie away from the ring. Base is the
-# y of the row's edge away from the gates, orient is 1 with the gates on top
-# and -1 with them below, and trunk maps a net to its {layer y}.
+# y of the row's edge away from its channel, orient is 1 where the gate wires
+# leave upward and -1 where they leave downward, and trunk maps a net to its
+# {layer y}.
 proc row {units align x base orient trunk {gap 0}} {
     global geometry well_gap straps
     set straps [dict create]
@@ -344,8 +345,8 @@ proc row {units align x base orient trunk {gap 0}} {
     # The ring's Metal1 runs on past both ends, where the row is tied.
     if {$gap > 0} {
         set edge [expr {$base - $orient * 0.015}]
-        rect metal1 [expr {[lindex $spans 0 0] - 1.5}] [expr {$edge - 0.08}] \
-            [expr {[lindex $spans end 1] + 1.5}] [expr {$edge + 0.08}]
+        rect metal1 [expr {[lindex $spans 0 0] - 3.0}] [expr {$edge - 0.08}] \
+            [expr {[lindex $spans end 1] + 3.0}] [expr {$edge + 0.08}]
         if {[string match *pmos* [lindex $units 0 1]]} {
             foreach this [lrange $spans 0 end-1] next [lrange $spans 1 end] {
                 lassign $this - x1 low1 high1
@@ -359,11 +360,12 @@ proc row {units align x base orient trunk {gap 0}} {
 
 # Lay a pair of Metal3 columns from y1 to y2, mirrored about the centre line,
 # at the first place outward from the wanted x that keeps clear on both sides
-proc column_pair {net wanted y1 y2} {
+# Columns run long, so they keep a wide space to other nets' Metal3.
+proc column_pair {net wanted y1 y2 {space 0.9}} {
     set mirrored [string map {ifp ifn bgp bgn cbp cbn fp fn} $net]
     for {set step 0} {$step < 400} {incr step} {
         set x [expr {$wanted - $step * 0.05}]
-        if {[clear $net $x $y1 $y2 0.3] && [clear $mirrored [expr {-$x}] $y1 $y2 0.3]} {
+        if {[clear $net $x $y1 $y2 $space] && [clear $mirrored [expr {-$x}] $y1 $y2 $space]} {
             vertical $net $x $y1 $y2
             vertical $mirrored [expr {-$x}] $y1 $y2
             return $x
@@ -455,14 +457,14 @@ foreach net {lo2qp bbqp lo2in bbin lo2qn bbqn lo2ip bbip} {
     set level [expr {$level + $track_pitch}]
 }
 
-# Place the LO2 switches with their gates down
+# Place the LO2 switches with their gate wires down
 set switch_def [device sg13_lv_pmos $switch 0]
 set switch_height [expr {[dict get $geometry($switch_def) high] - [dict get $geometry($switch_def) low]}]
 set switch_base [expr {$level - $track_pitch + $channel_margin + $switch_height}]
 lassign [row $switches center 0 $switch_base -1 $trunk_s] switch_left switch_right
 set fp_strap [dict get $straps fp]
 
-# Place the two mirror rows, gates outward, with the finger nodes between them
+# Place the two mirror rows, gate wires outward, with the finger nodes between them
 # The trunks of a row sit over its units, measured from the finger middle
 # outward. The second row has the sides exchanged, so each side's nets see
 # the same surroundings over the pair of rows.
@@ -496,7 +498,7 @@ foreach index {0 1} mid [list $mid0 $mid1] orient {-1 1} {
 }
 set mirror_top [expr {$base1 + $unit_height + $outward}]
 
-# Place the range rows with their gates up, each under a channel of its own
+# Place the range rows with their wires up, each under a channel of its own
 # The n side's nets share each track with the p side's, on the other half.
 proc range_trunks {level nets} {
     global track_pitch
@@ -614,7 +616,7 @@ foreach x [list $at [expr {-$at}]] {
 }
 set ring_level [expr {$pmos_base - 0.015}]
 set at [column_pair vdd [expr {$pmos_left - 0.6}] $level1 $ring_level]
-if {$at < $pmos_left - 1.3} {
+if {$at < $pmos_left - 2.8} {
     error "no free place to tie the PMOS range row to vdd"
 }
 foreach x [list $at [expr {-$at}]] {
