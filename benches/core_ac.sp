@@ -1,7 +1,11 @@
 Current mirror gain bench of the mixer core
 
 .param vdd = 1.2
-.param iif = 0.6m
+.param iif = 1.14m
+* Each output carries a whole finger's DC here, against half of it in the
+* mixer, where every output takes each finger for a quarter period. Half the
+* mixer's load puts it at the mixer's output DC.
+.param rload = 550
 
 * device under test
 xdut ifp ifn vcm hi lo2ip lo2in lo2qp lo2qn oip oin oqp oqn vdd 0 core
@@ -30,10 +34,10 @@ vaip oip bbip 0
 vain oin bbin 0
 vaqp oqp bbqp 0
 vaqn oqn bbqn 0
-rlip bbip 0 2k
-rlin bbin 0 2k
-rlqp bbqp 0 2k
-rlqn bbqn 0 2k
+rlip bbip 0 {rload}
+rlin bbin 0 {rload}
+rlqp bbqp 0 {rload}
+rlqn bbqn 0 {rload}
 rbip bbip 0 10k
 rbin bbin 0 10k
 rbqp bbqp 0 10k

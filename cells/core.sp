@@ -66,13 +66,16 @@ xon4 fn ifn vdd vdd sg13_lv_pmos w=24u l=0.18u ng=8
 * The phases come in the order lo2ip, lo2qn, lo2in, lo2qp, so each finger
 * visits bbip, bbqn, bbin, bbqp in turn (fn in the opposite sign). Each
 * switch's well is tied to its finger to avoid the body effect.
-xspi bbip lo2ip fp fp sg13_lv_pmos w=24u l=0.13u ng=6
-xspq bbqn lo2qn fp fp sg13_lv_pmos w=24u l=0.13u ng=6
-xspib bbin lo2in fp fp sg13_lv_pmos w=24u l=0.13u ng=6
-xspqb bbqp lo2qp fp fp sg13_lv_pmos w=24u l=0.13u ng=6
-xsni bbin lo2ip fn fn sg13_lv_pmos w=24u l=0.13u ng=6
-xsnq bbqp lo2qn fn fn sg13_lv_pmos w=24u l=0.13u ng=6
-xsnib bbip lo2in fn fn sg13_lv_pmos w=24u l=0.13u ng=6
-xsnqb bbqn lo2qp fn fn sg13_lv_pmos w=24u l=0.13u ng=6
+* 40 um leaves the finger 0.27 V at ss_cold for about 0.9 mA. At 24 um
+* the finger neared triode at the slow corners and the two-tone IIP3 fell to
+* -10.4 dBm there, while 64 um cost it at ff_cold.
+xspi bbip lo2ip fp fp sg13_lv_pmos w=40u l=0.13u ng=10
+xspq bbqn lo2qn fp fp sg13_lv_pmos w=40u l=0.13u ng=10
+xspib bbin lo2in fp fp sg13_lv_pmos w=40u l=0.13u ng=10
+xspqb bbqp lo2qp fp fp sg13_lv_pmos w=40u l=0.13u ng=10
+xsni bbin lo2ip fn fn sg13_lv_pmos w=40u l=0.13u ng=10
+xsnq bbqp lo2qn fn fn sg13_lv_pmos w=40u l=0.13u ng=10
+xsnib bbip lo2in fn fn sg13_lv_pmos w=40u l=0.13u ng=10
+xsnqb bbqn lo2qp fn fn sg13_lv_pmos w=40u l=0.13u ng=10
 
 .ends core

@@ -5,24 +5,24 @@ set unit_w 24
 set unit_l 0.18
 set unit_nf 8
 set bypass_count 3
-set fixed_count 0
+set fixed_count 1
 set finger_count 4
 
 # LO2 switches
-set switch_w 24
+set switch_w 40
 set switch_l 0.13
-set switch_nf 6
+set switch_nf 10
 
 # Range switches and inverter, each {W L fingers}
-set high_n {16 0.13 4}
-set high_p {32 0.13 8}
+set high_n {32 0.13 8}
+set high_p {64 0.13 16}
 set low_n {4 0.13 1}
 set low_p {8 0.13 1}
 set inverter_n {1 0.13 1}
 set inverter_p {2 0.13 1}
 
 # Low-range capacitance and its switch
-set cap_side 39
+set cap_side 49
 set cap_switch {64 0.13 16}
 
 # Wiring rules, in um
