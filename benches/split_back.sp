@@ -19,8 +19,8 @@ xload bbip bbin bbqp bbqn vss load
 .ends downmix
 
 .param hi = 1
-.param iif = 1.23m
-.param gmx = 8.6m
+.param iif = 1.14m
+.param gmx = 11m
 .param cgd = 0
 .include drive.inc
 .param arf2 = {arf}

@@ -32,11 +32,11 @@ xload bbip bbin bbqp bbqn vss load
 .ends downmix
 
 .param hi = 1
-.param iif = 0.9m
+.param iif = 0.91m
 .param kx = 10m
 .param cx = 0
-.param wsw = 24u
-.param ngsw = 6
+.param wsw = 40u
+.param ngsw = 10
 .include drive.inc
 .param arf2 = {arf}
 
