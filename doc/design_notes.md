@@ -50,3 +50,23 @@ Magic writes every finger of a generated device as a device of its own, so the e
 ## The core's wiring went into the schematic's place
 
 The first drawing of the core routed every net as a full-width track with spines at the sides. Its extraction put about 114 fF on each IF node and 121 fF on each finger node, against the schematic's estimates of 15 and 10 fF, and cost about 1.25 dB of the core's current gain at 490 MHz at tt. The wire estimates had to leave `cells/core.sp` anyway, because LVS refuses ideal elements in a schematic.
+
+## The pair went into triode at 1.2 mA
+
+Doubling I_IF through the first cut's 144 um pair and 8 um quad left the pair's drain at 0.11 V at the slow corners, and the high-range gain fell to 1.2 dB at ss_cold and -0.2 dB at ss_hot (tone bench, schematic). The quad looked into a drain with no room below it. The fixed bypass unit keeps the mirror's current density at the higher I_IF, and the quad was widened to 32 um and the pair to 288 um, which holds the pair's drain at 0.25 V at ss_cold and 0.28 V at ss_hot. A pair drain at 0.2 V still cost 4 dB of gain at ss_hot in an intermediate sizing, through the pair's output conductance taking RF current from the quad, while the back end behind an ideal transconductor was flat over the corners.
+
+## The tail resonance moved to about 3 GHz
+
+The rppd degeneration (about 30 ohm, 10 um wide) has less capacitance to the substrate than the rsil it replaced, so the tail node lost capacitance and the tank's resonance rose from 2.44 GHz to about 3 GHz. The tank's cap_cmim was raised from 17.2 to 22.3 um square, which puts the peak near 2.45 GHz at tt (AC sweep of the tail node).
+
+## The gain step fell to 9.1 dB after the resize
+
+The higher I_IF and the wider units put more current and capacitance on the IF node in the high range, so the low range's 39 um cap_cmim no longer made the node's admittance four times the high range's, and the step fell to 9.1 to 10.4 dB over the corners (step bench, schematic). The capacitor is now 49 um square, which gives 11.8 to 12.3 dB on the schematic.
+
+## The bypass gates carried 2 to 3 percent of the IF swing
+
+With 24 um mirror units the bypass units' gate-drain capacitance put 2.3 percent (tt) to 3.2 percent (ss_hot) of the IF node's swing on their gates, against a budget of 2 percent, through vcm switches 8 times the first cut's width. The switches were doubled again (32 um NMOS, 64 um PMOS), which gives 0.8 to 1.8 percent on the schematic. The extracted core adds about 8.5 fF from each bypass gate net to its IF net, and reads 2.08 percent at ss_cold (ifpole bench, extracted), so the budget is missed there by a small margin. Wider switches, or a capacitor from each bypass gate to vdd, would close it.
+
+## Two parameters in one --at made a sweep
+
+`signoff sim ... --at kx=0.008,iif=1.2e-3` reads the comma as a sweep of kx, so kx took a meaningless value and iif kept its default, and two split runs were lost. Give each parameter its own `--at`.
