@@ -11,7 +11,7 @@ import measure
 
 def level(path):
     time, raw = measure.load(path, measure.TWOTONE_VECTORS)
-    grid, wave = measure.resample(time, raw)
+    grid, wave = measure.resample(path, time, raw)
 
     # Tone against the source's open-circuit amplitude
     source = measure.dft(grid, wave["src_p"] - wave["src_n"], measure.F_RF)
