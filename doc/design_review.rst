@@ -1,7 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who were given only the requirements and the plan. They worked concrete cases through it by hand and reported the faults that they could show. A second reading of the plan added one more case. This page keeps each finding with the fix that was taken and the test or run that covers it. Unless a row says otherwise, a figure comes from the schematic in the ``signoff run`` of ``make check`` (SIGNOFF OPEN, 926 s on 8 cores), at the corner that the row names.
+The plan was reviewed before design work by reviewers who had no part in it and who were given only the requirements and the plan. They worked concrete cases through it by hand and reported the faults that they could show. A second reading of the plan added one more case, and a third round, on the first landing, added findings 16 to 25 and moved the design to shared fingers on a four-phase LO2. This page keeps each finding with the fix that was taken and the test or run that covers it.
+
+The figures of findings 1 to 15 are those of the first cut (separate I and Q fingers on a 50 percent LO2, I_IF of 0.6 mA), from the schematic in the ``signoff run`` of ``make check`` (SIGNOFF OPEN, 926 s on 8 cores). They stay as the record of the change. The same checks on the present design are in the table after them. Figures of findings 16 to 25 come from the present design with its core drawn and extracted, in the runs that each row names.
 
 The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C).
 
@@ -108,6 +110,145 @@ Findings
      - The model is to carry the output branch's third-order term and clip level from a sweep of finger, LO2 switch and load at each corner, compared with the transistor two-tone at ss_hot. The model is not built yet, and the case is on the pending list.
      - One tone run at -30 dBm at ss_hot, high range.
      - Gain 10.79 dB against 10.88 dB at -40 dBm, and min_finger_vsd_v 0.295 V. The present gain is 6 dB under the plan's, so the single tone does not compress yet. The two-tone is not run.
+
+The checks of findings 1 to 15 on the present design
+----------------------------------------------------
+
+These figures come from the extracted core in the ``signoff run`` of ``make check`` (CI_RUN), unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - No.
+     - Check
+     - Figure here
+   * - 1
+     - Output DC at every corner, and start-up from a supply ramp (``make startup``)
+     - OUT_DC_ALL. STARTUP_LINE
+   * - 2
+     - Image rejection at every corner in both ranges
+     - IRR_LINE
+   * - 3, 7
+     - iq_gain, 30 samples at tt, both ranges
+     - IQ_GAIN_LINE
+   * - 5, 11, 20
+     - min_finger_vsd_v and switch_margin_v of the tone bench, high range
+     - HEADROOM_LINE
+   * - 6
+     - min_gm_drain_v of the tone bench, high range
+     - GM_DRAIN_LINE
+   * - 9
+     - drc, lvs and pex of ``signoff/core.toml``
+     - DRC 0, LVS matched, and the planted layout fault (the fn finger's switches wired to the fp finger's outputs) caught by LVS. The core's own row (mirror_gain at 490 MHz, at least 8 dB) reads CORE_AC_LINE, so it is on the pending list.
+   * - 10
+     - gain_step at every corner
+     - STEP_LINE
+   * - 14
+     - power at tt
+     - POWER_LINE
+
+Third round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 18 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Figure here
+   * - 16
+     - With separate I and Q fingers the high-range gain cannot reach 16 dB, because f_p is the units' fT over the nine unit gates on the IF node.
+     - serious
+     - One finger of four units a side, shared by I and Q through four PMOS switches on a four-phase 25 percent LO2 (bbip, bbqn, bbin, bbqp in turn). The testbenches drive the four phases, and the port table states them.
+     - gain row at every corner, and the tone bench's I/Q rows with the new LO2
+     - GAIN_LINE. Image rejection IRR_SHORT. The gain row stays on the pending list (see the design notes).
+   * - 17
+     - The range switches to vcm were too weak to hold the bypass gates at AC ground, so the bypass carried IF in phase with the diode and N fell.
+     - serious
+     - The vcm switches are 32 um NMOS and 64 um PMOS, 16 times the first cut's. The low-range cap_cmim was retuned to 49 um square.
+     - bypass_gate_pct of the ifpole bench at every corner (``signoff sim signoff/downmix.toml ifpole --at hi=1``), and the gain_step row
+     - 1.36 percent (tt), 2.08 percent (ss_cold), 1.97 percent (ss_hot), 0.63 percent (ff_cold) on the extracted core, so the 2 percent budget is missed at ss_cold by 0.08 points.
+   * - 18
+     - The transistor IIP3 of the first cut was already at the limit, and the pair with 5 ohm of degeneration was as bad as the mirror.
+     - serious
+     - The pair is 288/0.3 um at about 1.14 mA a side with about 30 ohm of rppd degeneration, and the quad 32/0.13 um. The two-tone make target runs at every corner at two levels, and split benches separate the stages.
+     - ``make twotone`` (extracted), split_pair and split_back
+     - TWOTONE_LINE. The pair alone gives -2.5 dBm (tt), -2.3 dBm (ss_cold), -1.6 dBm (ss_hot) and -3.3 dBm (ff_cold). The model's IIP3 row is not built yet.
+   * - 19
+     - A smaller diode share buys gain by clipping earlier, which a small-signal IIP3 does not see.
+     - serious
+     - The clip level is to be printed by the model. The two-tone runs at -45 and -40 dBm per tone.
+     - model (not built yet), and a hand estimate here
+     - The diode (0.23 mA at tt) runs out when the IF amplitude Gm v (2/pi) reaches its DC, at about -27 dBm available at tt (Gm of 11.0 mS from split_pair, 1.6 dB of input loss). Two tones at -40 dBm each peak like one tone at -34 dBm, about 7 dB under it. This is a hand estimate, not a model figure.
+   * - 20
+     - The output DC at ss_hot left the finger little room under a two-tone.
+     - minor
+     - rppd loads of about 1.1 kohm hold the output DC near 0.45 V at every corner, and the LO2 switches are 40 um wide.
+     - out_dc_v and min_finger_vsd_v of the tone bench at ss_hot
+     - SSHOT_LINE
+   * - 21
+     - Raising Gm cannot buy gain and IIP3 together, because the mirror's IM3 rises dB for dB with the gain.
+     - serious
+     - Gain against two-tone IIP3 is recorded for every sizing along the levers (pair current and degeneration, fixed bypass units, LO2 switch width, load) in the design notes. The sizing that holds the IIP3 nearest -9 dBm at every corner with the most gain was kept.
+     - ``make twotone`` and the tone bench at every corner, for each sizing
+     - See the design notes, section on the high-range gain. The kept sizing gives GAIN_RANGE with TWOTONE_SHORT.
+   * - 22
+     - The finger's drain node is a switched capacitor, which adds 2 f_LO2 C_X (1 + j) to the load while the on switch is in triode.
+     - serious
+     - The tone bench prints the on switch's margin to its threshold. C_X enters the gain budget.
+     - switch_margin_v of the tone bench at ss_hot, an AC run of the finger node (schematic), and the extraction
+     - C_X is 266 fF (tt) and 262 fF (ss_hot) on the schematic from the devices alone (four 40 um switches and four units), and the extraction adds 70 fF of wiring, against a budget of 50 fF. The budget is missed, because wider switches kept the finger out of triode at the slow corners, which was worth more than the switched capacitance (design notes). SWITCH_LINE
+   * - 23
+     - Two-tone levels of -35 dBm per tone would sit at the clip.
+     - minor
+     - The two-tone runs at -45 and -40 dBm per tone, and prints the slope of each product between them.
+     - slope_low and slope_high of ``make twotone``
+     - SLOPE_LINE
+   * - 24
+     - Input loading lifts the IIP3 figure, which is referred to the available power.
+     - serious
+     - The pair stays at 288 um, and the tone bench prints the input loss.
+     - input_loss_db of the tone bench at every corner
+     - LOSS_LINE, within the 2 dB budget.
+   * - 25
+     - The back end sets the IM3, and the LO2 switch width trades the slow corners against the fast one.
+     - minor
+     - The IM3 is split by stage (below) before sizing, and the switch width was swept from 24 to 64 um at three corners (design notes).
+     - split_back and split_switch at tt and ss_hot, ``make twotone``
+     - See the split below.
+
+The IM3 split by stage
+----------------------
+
+Each figure is the IIP3 in dBm available from the 100 ohm source, at -40 dBm per tone (the lower product, then the upper), except the switches, which are given as their output intercept because ideal finger currents have no input. The pair's figure comes from split_pair, a DC sweep with an ideal tail current. The back end's comes from split_back, with a linear transconductor of the pair's Gm at that corner (11.0 mS at tt, 9.8 mS at ss_hot) and the same I_IF. The switches' come from split_switch, with ideal finger currents of the shipped DC into the 40 um switches and the loads. The whole chain is ``make twotone``. Every figure here is on the extracted core, except the pair's, which is schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - tt
+     - ss_hot
+   * - Pair alone (split_pair)
+     - -2.5 dBm
+     - -1.6 dBm
+   * - Quad, mirror, switches and loads (split_back)
+     - -11.3 and -10.5 dBm (output intercept 4.1 to 6.2 dBV)
+     - -11.6 and -10.7 dBm
+   * - Switches and loads alone (split_switch)
+     - output intercept 13.4 and 15.1 dBV
+     - output intercept 13.1 and 14.8 dBV
+   * - Whole chain (``make twotone``)
+     - -8.7 and -8.4 dBm (output intercept 3.9 and 5.1 dBV)
+     - -8.6 and -8.5 dBm (output intercept 2.0 and 3.0 dBV)
+
+The mirror, with the quad before it, sets the IM3 of the back end, and the switches' intercept is about 9 dB above it. The back end alone misses its budget of -7.7 dBm by about 3 dB, and the whole chain is about 2 dB better than the back end alone. The pair's third-order term is compressive and partly cancels the mirror's, so the stage figures do not add, and the chain's IIP3 rests on that cancellation at every corner. A model that adds the stages' terms in power would read 2 to 3 dB low.
+
+The lower product at -10 MHz of I + jQ shares its frequency with the image of the 2.41 GHz tone. The extracted core's image rejection is 75 to 90 dB, so at -45 dBm per tone the image lies within about 5 dB of the lower product and moves its reading by up to about 1 dB, which is why slope_low reads 2.6 to 3.3. The upper product has no such neighbour, and its slope reads 2.7 to 3.2.
 
 The main trade
 --------------
