@@ -12,7 +12,9 @@ At t = 0 both LO1 phases were low and both phases of each LO2 pair were high, be
 
 ## The high-range gain misses 16 dB
 
-The limit is at least 16 dB at every corner. Three sizings have been tried, and the row stays on the pending list with its best figure.
+The limit is at least 16 dB at every corner on the extracted core. Eight sizings have been tried, three with separate I and Q fingers and five with shared fingers, and the row stays on the pending list with its best figure.
+
+### Separate I and Q fingers (first cut)
 
 | attempt | sizing | gain at tt | worst corner |
 |---|---|---|---|
@@ -20,16 +22,42 @@ The limit is at least 16 dB at every corner. Three sizings have been tried, and 
 | 2 | pair 96/0.3 with 25 ohm, units 16/0.25, switches 64/0.13 with the well on their sources, low-range capacitance as a cap_cmim | 9.8 dB | 7.6 dB at ss_hot (full run) |
 | 3 | pair 144/0.3 with 5 ohm, units 12/0.18, switches 48/0.13, quad 8/0.13, 1 kohm loads | 13.3 dB | 10.9 dB at ss_hot |
 
-Attempts 2 and 3 were explored with single tone runs at tt (about 25 sizings), then checked at every corner. The losses of attempt 3, split by probing the branch currents in a tone run at tt, are these:
+The IF node was the main loss of attempt 3: the diode carried a quarter of the IF DC, so its gm was only 1.14 mS, against nine unit gates and the output units' Miller capacitance, which put the node's pole near 0.47 GHz. Conversion by two square-wave commutations, (2/pi)^2, costs a further 7.9 dB.
 
-- Conversion by two square-wave commutations, (2/pi)^2, costs 7.9 dB, as the plan expects.
-- The IF node is the main loss. The diode carries a quarter of the IF DC, so its gm is only 1.14 mS, while the nine gates, the eight output units' gate-drain capacitance (about 40 percent of a unit's gate capacitance in this PDK, multiplied by the finger node's swing) and the quad put the node's pole near 0.47 GHz. About 40 percent of the IF current goes into the node's capacitance and its other conductances instead of the diode.
-- The output units' and bypass units' drain conductance lowers the mirror ratio from 4 to about 3.6, and the finger conductance and switch capacitance lower the 1 kohm load to an effective 0.74 kohm.
-- The quad's source node swings more than the RF input, because the quad looks into the IF node's impedance, so its capacitance takes about 1 dB of the RF current.
+### Shared fingers
 
-Raising I_IF to 0.9 mA, which the plan allows, gained 0.25 dB on the sizing of attempt 2 and lost 0.2 dB on that of attempt 3, while it raised the supply power to 6.3 mW, so I_IF stays at 0.6 mA. Units at L = 0.13 um gave no more than L = 0.18 um, because their drain conductance loads the outputs. Wider LO2 switches lost gain, because their capacitance on the finger node adds to the output units' Miller capacitance.
+Every sizing below has one finger of four 24/0.18 um units a side, on a four-phase LO2, on the schematic. The gain is the tone bench's, the IIP3 the worst of the two-tone's four readings (both products at -45 and -40 dBm per tone). Attempts 4 to 7 carry the first cut's wiring estimates (15 fF on each IF node, 10 fF on each finger node). Attempt 8 and the variants carry 60 and 50 fF, close to the extraction's 73 and 70 fF, and were not run at tt on the schematic.
 
-Note that the pair now has 5 ohm of degeneration. Its third-order intercept must be checked by the model when the model is built, since the IIP3 row is binding.
+| attempt | sizing | gain tt / ss_cold / ss_hot / ff_cold | two-tone IIP3 tt / ss_cold / ss_hot / ff_cold |
+|---|---|---|---|
+| 4 | first-cut pair (144 um, 0.6 mA, 5 ohm rsil), quad 8 um, no fixed bypass, 24 um switches, rsil 1 kohm loads | 13.3 / 11.4 / 11.9 / 13.4 dB | -7.3 / -10.6 / -8.8 / -7.3 dBm |
+| 5 | pair 144 um at 1.2 mA with 30 ohm rppd, quad 16 um, four fixed bypass units, 1.8 kohm rppd loads | 17.6 / 15.9 / 13.6 / 18.8 dB | -11.0 / -11.2 / -9.6 / -11.6 dBm |
+| 6 | as 5 with the pair at 288 um and the quad at 32 um | 18.4 / 18.2 / 16.4 / 19.5 dB | -11.5 / -10.7 / -10.3 / -12.5 dBm |
+| 7 | as 6 with one fixed bypass unit and 1.1 kohm loads, tank retuned | 15.2 / 14.5 / 12.4 / 16.6 dB | -8.6 / -10.3 / -10.9 / -8.5 dBm |
+| 8 (kept) | as 7 with 40 um LO2 switches | not run / 15.2 / 13.2 / 16.4 dB | not run / -8.8 / -8.4 / -8.9 dBm |
+
+The LO2 switch width and the fixed bypass units were then swept around attempt 7 at ss_cold, ss_hot and ff_cold:
+
+| variant | gain ss_cold / ss_hot / ff_cold | IIP3 ss_cold / ss_hot / ff_cold |
+|---|---|---|
+| 24 um switches | 14.3 / 12.2 / 16.4 dB | -10.4 / -9.4 / -8.8 dBm |
+| 32 um | 14.9 / 12.9 / 16.5 dB | -9.4 / -8.8 / -8.7 dBm |
+| 40 um (kept) | 15.2 / 13.2 / 16.4 dB | -8.8 / -8.4 / -8.9 dBm |
+| 48 um | 15.4 / 13.3 / 16.3 dB | -8.9 / -8.5 / -9.5 dBm |
+| 64 um | 15.6 / 13.4 / 16.0 dB | -9.1 / -9.4 / -6.6 dBm |
+| two fixed units, 24 um | 15.9 / 13.9 / 17.6 dB | -10.3 / -9.7 / -9.7 dBm |
+| two fixed units, 48 um | 16.7 / 14.6 / 17.3 dB | -9.5 / -9.2 / -10.5 dBm |
+| two fixed units, 64 um | 16.8 / 14.5 / 16.9 dB | -11.3 / -10.5 / -9.2 dBm |
+| 24 um, 0.95 kohm loads | 13.4 / 11.4 / 15.6 dB | -10.0 / -9.1 / -7.5 dBm |
+
+The worst reading is often the lower product at -45 dBm, which the image of the first tone disturbs by up to about 1 dB on this circuit (design review, IM3 split), so single IIP3 figures in these tables scatter by about that much. The trends are clear all the same. The pair at 1.2 mA with 30 ohm raised gain plus IIP3 by 2 to 3 dB over attempt 4. Each fixed bypass unit raises the gain by about 1.5 dB and costs about as much IIP3, as the plan expects. Switches wider than 24 um keep the finger out of triode at the slow corners, where 24 um left it 0.21 V, and 40 um was the widest that did not cost IIP3 anywhere.
+
+On the extracted core (`make twotone`) attempt 8 reads -8.4 to -9.1 dBm at every corner at -40 dBm per tone, so it meets the two-tone budget of -9 dBm within 0.2 dB. At -45 dBm the lower product reads down to -9.7 dBm at tt and -10.2 dBm at ff_cold, with slopes of 2.6, which is the image's disturbance. The extracted core gives 13.1 dB at ss_hot. The sum of gain and IIP3 at ss_hot is about 4.6, against about 8 that 17 dB with -9 dBm needs, so the gain row cannot be met at this IIP3 with this topology. The losses at ss_hot, from the core bench and the split benches, are these:
+
+- The mirror's current gain is 9.2 dB at 10 MHz rather than 12 dB, because the four bypass units' drain conductance (0.29 mS against the diode's 1.98 mS at tt) takes 13 percent of the IF current and the finger's channel-length modulation leaves it 6 percent short of four times the diode's current. Longer units (L of 0.25 to 0.5 um) took back up to 1 dB at low frequency but lost more at 490 MHz, and wider or narrower units moved the 490 MHz figure by 0.3 dB at most (core bench, schematic).
+- The IF pole costs another 1 to 2 dB at 490 MHz (0.66 GHz at ss_hot, extracted).
+- The pair's Gm is 9.8 mS at ss_hot against 11.0 mS at tt, and its drain sits at 0.28 V, where its output conductance takes RF current from the quad.
+- The on switch is in triode at ss_hot, so the finger's switched capacitance loads the output (design review, finding 22).
 
 ## The low-range capacitance loaded the high range
 
