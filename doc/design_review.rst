@@ -253,7 +253,7 @@ The lower product at -10 MHz of I + jQ shares its frequency with the image of th
 The main trade
 --------------
 
-The first numbers of the trade between the IF pole and the matching, at tt with I_IF = 0.59 mA a side and output units of 12/0.18 um (2.16 um\ :sup:`2` of gate), are these.
+The first cut's numbers of the trade between the IF pole and the matching (I_IF of 0.59 mA a side, output units of 12/0.18 um, separate I and Q fingers) were an IF pole of 0.47 GHz, 13.3 dB of gain and 12.10 dB of step at tt, and 3-sigma I/Q gain errors within 0.064 dB (tone bench, 30 samples, schematic). The present design's trade is that of gain against the two-tone IIP3. These figures are at tt, high range, on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -261,26 +261,23 @@ The first numbers of the trade between the IF pole and the matching, at tt with 
    * - Quantity
      - Value
      - Source
-   * - IF pole at the diode node, high range
-     - 0.47 GHz (3.2 dB lost at 490 MHz)
-     - ifpole bench (``make``), an AC sweep of the whole circuit with the LOs held in their t = 0 state, RF pins to IF nodes
-   * - IF pole at the diode node, low range
-     - 0.31 GHz
-     - ifpole bench
+   * - IF pole at the diode node
+     - 0.74 GHz high range (1.71 dB lost at 490 MHz), 0.43 GHz low range
+     - ifpole bench, an AC sweep of the whole circuit with the LOs held in their t = 0 state, RF pins to IF nodes
+   * - Mirror current gain at 490 MHz, core alone
+     - 8.1 dB (ideal 12.04 dB)
+     - core_ac bench of ``signoff/core.toml``
    * - High-range gain
-     - 13.3 dB
+     - TT_GAIN
      - tone bench
+   * - Two-tone IIP3, -40 dBm per tone
+     - -8.7 dBm (lower product), -8.4 dBm (upper product)
+     - ``make twotone``
    * - Gain step
-     - 12.10 dB
+     - TT_STEP
      - step bench
    * - I/Q gain mismatch, mean plus or minus 3 sigma
-     - -0.059 to +0.054 dB (high), -0.064 to +0.061 dB (low)
-     - tone bench, 30 samples
-   * - I/Q phase error, mean plus or minus 3 sigma
-     - -0.27 to +0.28 degrees (high), -0.23 to +0.24 degrees (low)
-     - tone bench, 30 samples
-   * - Output offset sigma
-     - I 0.94 mV, Q 1.50 mV (high), I 0.93 mV, Q 1.41 mV (low)
+     - TT_IQ
      - tone bench, 30 samples
 
 Departures from the specification's wording
@@ -288,6 +285,8 @@ Departures from the specification's wording
 
 The range is switched on the diode side, not by switched output fingers. With switched fingers one finger carries the low-range signal, so the I/Q gain matching of the low range would need units too large for the IF pole, and both ranges would clip at the same input.
 
-The current scale I_IF stays at the stated 0.6 mA a side. Raising it to 0.9 mA, which the plan allows, gained at most 0.25 dB of gain in the runs recorded in the design notes while it raised the supply power by half.
+I and Q share one finger of four units a side through four PMOS switches on a four-phase 25 percent LO2, rather than having separate fingers on a 50 percent LO2. With separate fingers the gain row could not be reached, because the IF pole is the units' fT over the unit gates on the node (finding 16). Sharing the finger halves the gates on each IF node and the DC in each load, so the load can double for the same output DC. The second conversion is 3 dB weaker (sqrt(2)/pi against 2/pi), which leaves about 3 dB of net gain, and the I/Q gain match depends on the switches and loads alone. The divide-by-four that will drive LO2 makes the four phases directly.
 
-The plan builds the low-range capacitance from mirror units so that it tracks their gate capacitance. Mirror units parked off in the high range still loaded the IF node and cost 1.7 dB of high-range gain, so the capacitance is a cap_cmim. Its tracking is the step bench's to show, and it holds the step within 12.10 to 12.59 dB over the four corners.
+The current scale I_IF is about 1.14 mA a side at tt, not the stated 0.6 mA, and the diode keeps a fifth of it through one fixed bypass unit a side, not 0.15 mA. The pair needs the current, with about 30 ohm of rppd degeneration, for its own IIP3 (-2.5 dBm alone at tt against -8.1 dBm at 0.6 mA and 5 ohm), and the fixed unit holds the mirror's current density. The supply power is POWER_TT at tt, under the limit of 9 mW.
+
+The plan builds the low-range capacitance from mirror units so that it tracks their gate capacitance. Mirror units parked off in the high range still loaded the IF node and cost 1.7 dB of high-range gain in the first cut, so the capacitance is a cap_cmim. Its tracking is the step bench's to show. It holds the step within STEP_RANGE over the four corners, and misses 11 dB at three crossed corners where the capacitor and the PMOS corners part (``make crossed``), which the pending list states.
