@@ -250,6 +250,105 @@ The mirror, with the quad before it, sets the IM3 of the back end, and the switc
 
 The lower product at -10 MHz of I + jQ shares its frequency with the image of the 2.41 GHz tone. The extracted core's image rejection is 75 to 90 dB, so at -45 dBm per tone the image lies within about 5 dB of the lower product and moves its reading by up to about 1 dB, which is why slope_low reads 2.6 to 3.3. The upper product has no such neighbour, and its slope reads 2.7 to 3.2.
 
+Crossed corners
+---------------
+
+The locked corners pair slow transistors with slow passives and fast with fast. ``make crossed`` runs the tone, step and IF pole benches, high range, on the extracted core, at eight crossings that the supply and temperature ranges allow: fast and hot at low supply, slow and cold at high supply, the passives against the transistors, and the kit's skewed sf and fs processes. Every block converts at every crossing. The gain step misses 11 dB at ss_cold_bcs, ss_hot_bcs and fs_cold_low, because the low-range cap_cmim follows the capacitor corner and the diode's gm the PMOS corner, so the step is on the pending list for those crossings. The gain row misses 16 dB at every crossing but ss_cold_high and ff_cold_wcs, as at the locked corners. With the slow passives the output DC rises to 0.52 V (ff_hot_low_wcs) and 0.56 V (ff_cold_wcs), where the finger still keeps 0.35 V or more. The bypass gates carry 2.28 percent and 2.11 percent of the IF swing at ss_cold_bcs and ss_hot_bcs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Conditions
+     - Gain
+     - Step
+     - Image rejection
+     - Output DC
+     - Least finger Vsd
+     - Least pair drain
+     - Bypass gate (percent)
+     - IF pole
+   * - ff_hot_low
+     - ff, 1.08 V, 85 C, passives bcs
+     - 13.19 dB
+     - 11.45 dB
+     - 82 dB
+     - 0.424 V
+     - 0.394 V
+     - 0.379 V
+     - 1.03
+     - 0.72 GHz
+   * - ff_hot_low_wcs
+     - ff, 1.08 V, 85 C, passives wcs
+     - 13.19 dB
+     - 12.29 dB
+     - 81 dB
+     - 0.523 V
+     - 0.352 V
+     - 0.372 V
+     - 1.03
+     - 0.73 GHz
+   * - ss_cold_bcs
+     - ss, 1.08 V, -20 C, passives bcs
+     - 14.20 dB
+     - 10.42 dB
+     - 86 dB
+     - 0.330 V
+     - 0.288 V
+     - 0.262 V
+     - 2.28
+     - 0.70 GHz
+   * - ss_hot_bcs
+     - ss, 1.08 V, 85 C, passives bcs
+     - 12.37 dB
+     - 10.87 dB
+     - 87 dB
+     - 0.362 V
+     - 0.309 V
+     - 0.286 V
+     - 2.11
+     - 0.64 GHz
+   * - ff_cold_wcs
+     - ff, 1.32 V, -20 C, passives wcs
+     - 16.30 dB
+     - 12.50 dB
+     - 83 dB
+     - 0.562 V
+     - 0.518 V
+     - 0.553 V
+     - 0.63
+     - 0.87 GHz
+   * - ss_cold_high
+     - ss, 1.32 V, -20 C, passives wcs
+     - 16.85 dB
+     - 11.79 dB
+     - 81 dB
+     - 0.499 V
+     - 0.462 V
+     - 0.463 V
+     - 1.70
+     - 0.77 GHz
+   * - sf_hot_low
+     - sf, 1.08 V, 85 C, passives typical
+     - 13.74 dB
+     - 11.98 dB
+     - 81 dB
+     - 0.444 V
+     - 0.370 V
+     - 0.316 V
+     - 1.76
+     - 0.69 GHz
+   * - fs_cold_low
+     - fs, 1.08 V, -20 C, passives typical
+     - 14.46 dB
+     - 10.89 dB
+     - 87 dB
+     - 0.400 V
+     - 0.296 V
+     - 0.308 V
+     - 1.35
+     - 0.74 GHz
+
 The main trade
 --------------
 
