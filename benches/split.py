@@ -35,6 +35,7 @@ def main(args):
             for product in ("low", "high"):
                 im3 = figures[f"im3_{product}_dbv_{name}"]
                 figures[f"oip3_{product}_dbv_{name}"] = tone + (tone - im3) / 2
+        measure.finite(" and ".join(paths), figures)
     except ValueError as error:
         print(f"split: {error}", file=sys.stderr)
         return 1
