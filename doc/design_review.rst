@@ -114,7 +114,7 @@ Findings
 The checks of findings 1 to 15 on the present design
 ----------------------------------------------------
 
-These figures come from the extracted core in the ``signoff run`` of ``make check`` (CI_RUN), unless the row names another run.
+These figures come from the extracted core in the ``signoff run`` of ``make check`` (SIGNOFF OPEN, in ``.ci/run`` on a clean clone), unless the row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -125,28 +125,28 @@ These figures come from the extracted core in the ``signoff run`` of ``make chec
      - Figure here
    * - 1
      - Output DC at every corner, and start-up from a supply ramp (``make startup``)
-     - OUT_DC_ALL. STARTUP_LINE
+     - out_dc_v 0.457 V (tt), 0.417 V (ss_cold), 0.452 V (ss_hot), 0.452 V (ff_cold) in the high range, and within 4 mV of that in the low range. STARTUP_LINE
    * - 2
      - Image rejection at every corner in both ranges
-     - IRR_LINE
+     - At least 78.8 dB (ff_cold, high range), against 98.5 dB on the first cut's schematic. The extracted core's small asymmetries set it now.
    * - 3, 7
      - iq_gain, 30 samples at tt, both ranges
-     - IQ_GAIN_LINE
+     - Mean plus or minus 3 sigma within -0.041 and +0.033 dB (low range) and -0.038 and +0.031 dB (high range).
    * - 5, 11, 20
      - min_finger_vsd_v and switch_margin_v of the tone bench, high range
-     - HEADROOM_LINE
+     - min_finger_vsd_v 0.427 V (tt), 0.270 V (ss_cold), 0.291 V (ss_hot), 0.567 V (ff_cold). switch_margin_v -0.110 V (tt), +0.033 V (ss_cold), -0.063 V (ss_hot), -0.145 V (ff_cold), so the on switch is in triode at every corner but ss_cold.
    * - 6
      - min_gm_drain_v of the tone bench, high range
-     - GM_DRAIN_LINE
+     - min_gm_drain_v 0.416 V (tt), 0.255 V (ss_cold), 0.279 V (ss_hot), 0.559 V (ff_cold).
    * - 9
      - drc, lvs and pex of ``signoff/core.toml``
-     - DRC 0, LVS matched, and the planted layout fault (the fn finger's switches wired to the fp finger's outputs) caught by LVS. The core's own row (mirror_gain at 490 MHz, at least 8 dB) reads CORE_AC_LINE, so it is on the pending list.
+     - DRC 0, LVS matched, and the planted layout fault (the fn finger's switches wired to the fp finger's outputs) caught by LVS. The core's own row (mirror_gain at 490 MHz, at least 8 dB) reads 8.07 dB (tt), 7.05 dB (ss_hot) and 8.69 dB (ff_cold), so it is on the pending list.
    * - 10
      - gain_step at every corner
-     - STEP_LINE
+     - step_db 11.66 dB (tt), 11.63 dB (ss_cold), 12.07 dB (ss_hot), 11.89 dB (ff_cold).
    * - 14
      - power at tt
-     - POWER_LINE
+     - 5.12 mW in both ranges (limit 9 mW).
 
 Third round
 -----------
@@ -166,7 +166,7 @@ Third round
      - serious
      - One finger of four units a side, shared by I and Q through four PMOS switches on a four-phase 25 percent LO2 (bbip, bbqn, bbin, bbqp in turn). The testbenches drive the four phases, and the port table states them.
      - gain row at every corner, and the tone bench's I/Q rows with the new LO2
-     - GAIN_LINE. Image rejection IRR_SHORT. The gain row stays on the pending list (see the design notes).
+     - gain_db 15.18 dB (tt), 15.16 dB (ss_cold), 13.11 dB (ss_hot), 16.40 dB (ff_cold), extracted. Image rejection at least 78.8 dB. The gain row stays on the pending list (see the design notes).
    * - 17
      - The range switches to vcm were too weak to hold the bypass gates at AC ground, so the bypass carried IF in phase with the diode and N fell.
      - serious
@@ -178,7 +178,7 @@ Third round
      - serious
      - The pair is 288/0.3 um at about 1.14 mA a side with about 30 ohm of rppd degeneration, and the quad 32/0.13 um. The two-tone make target runs at every corner at two levels, and split benches separate the stages.
      - ``make twotone`` (extracted), split_pair and split_back
-     - TWOTONE_LINE. The pair alone gives -2.5 dBm (tt), -2.3 dBm (ss_cold), -1.6 dBm (ss_hot) and -3.3 dBm (ff_cold). The model's IIP3 row is not built yet.
+     - At -40 dBm per tone, lower and upper product: -8.7 and -8.4 dBm (tt), -8.7 and -8.4 dBm (ss_cold), -8.6 and -8.5 dBm (ss_hot), -9.1 and -8.7 dBm (ff_cold), extracted, against -10.0 dBm (tt) and -10.5 dBm (ss_hot) for the first cut in the third round's trials. The pair alone gives -2.5 dBm (tt), -2.3 dBm (ss_cold), -1.6 dBm (ss_hot) and -3.3 dBm (ff_cold). The model's IIP3 row is not built yet.
    * - 19
      - A smaller diode share buys gain by clipping earlier, which a small-signal IIP3 does not see.
      - serious
@@ -190,31 +190,31 @@ Third round
      - minor
      - rppd loads of about 1.1 kohm hold the output DC near 0.45 V at every corner, and the LO2 switches are 40 um wide.
      - out_dc_v and min_finger_vsd_v of the tone bench at ss_hot
-     - SSHOT_LINE
+     - out_dc_v 0.452 V and min_finger_vsd_v 0.291 V at ss_hot (extracted), against 0.603 V and 0.310 V on the first cut.
    * - 21
      - Raising Gm cannot buy gain and IIP3 together, because the mirror's IM3 rises dB for dB with the gain.
      - serious
      - Gain against two-tone IIP3 is recorded for every sizing along the levers (pair current and degeneration, fixed bypass units, LO2 switch width, load) in the design notes. The sizing that holds the IIP3 nearest -9 dBm at every corner with the most gain was kept.
      - ``make twotone`` and the tone bench at every corner, for each sizing
-     - See the design notes, section on the high-range gain. The kept sizing gives GAIN_RANGE with TWOTONE_SHORT.
+     - See the design notes, section on the high-range gain. The kept sizing gives 13.1 to 16.4 dB with -8.4 to -9.1 dBm.
    * - 22
      - The finger's drain node is a switched capacitor, which adds 2 f_LO2 C_X (1 + j) to the load while the on switch is in triode.
      - serious
      - The tone bench prints the on switch's margin to its threshold. C_X enters the gain budget.
      - switch_margin_v of the tone bench at ss_hot, an AC run of the finger node (schematic), and the extraction
-     - C_X is 266 fF (tt) and 262 fF (ss_hot) on the schematic from the devices alone (four 40 um switches and four units), and the extraction adds 70 fF of wiring, against a budget of 50 fF. The budget is missed, because wider switches kept the finger out of triode at the slow corners, which was worth more than the switched capacitance (design notes). SWITCH_LINE
+     - C_X is 266 fF (tt) and 262 fF (ss_hot) on the schematic from the devices alone (four 40 um switches and four units), and the extraction adds 70 fF of wiring, against a budget of 50 fF. The budget is missed, because wider switches kept the finger out of triode at the slow corners, which was worth more than the switched capacitance (design notes). switch_margin_v is -0.063 V at ss_hot, so the on switch is in triode there.
    * - 23
      - Two-tone levels of -35 dBm per tone would sit at the clip.
      - minor
      - The two-tone runs at -45 and -40 dBm per tone, and prints the slope of each product between them.
      - slope_low and slope_high of ``make twotone``
-     - SLOPE_LINE
+     - slope_low 2.6 (tt), 2.8 (ss_cold), 3.3 (ss_hot), 2.6 (ff_cold) and slope_high 2.9, 2.7, 3.2, 3.0. The lower product's slope is disturbed by the image (see the split below).
    * - 24
      - Input loading lifts the IIP3 figure, which is referred to the available power.
      - serious
      - The pair stays at 288 um, and the tone bench prints the input loss.
      - input_loss_db of the tone bench at every corner
-     - LOSS_LINE, within the 2 dB budget.
+     - input_loss_db 1.60 dB (tt), 1.64 dB (ss_cold), 1.60 dB (ss_hot), 1.65 dB (ff_cold), within the 2 dB budget.
    * - 25
      - The back end sets the IM3, and the LO2 switch width trades the slow corners against the fast one.
      - minor
@@ -367,16 +367,16 @@ The first cut's numbers of the trade between the IF pole and the matching (I_IF 
      - 8.1 dB (ideal 12.04 dB)
      - core_ac bench of ``signoff/core.toml``
    * - High-range gain
-     - TT_GAIN
+     - 15.18 dB
      - tone bench
    * - Two-tone IIP3, -40 dBm per tone
      - -8.7 dBm (lower product), -8.4 dBm (upper product)
      - ``make twotone``
    * - Gain step
-     - TT_STEP
+     - 11.66 dB
      - step bench
    * - I/Q gain mismatch, mean plus or minus 3 sigma
-     - TT_IQ
+     - -0.038 to +0.031 dB (high), -0.041 to +0.033 dB (low)
      - tone bench, 30 samples
 
 Departures from the specification's wording
@@ -386,6 +386,6 @@ The range is switched on the diode side, not by switched output fingers. With sw
 
 I and Q share one finger of four units a side through four PMOS switches on a four-phase 25 percent LO2, rather than having separate fingers on a 50 percent LO2. With separate fingers the gain row could not be reached, because the IF pole is the units' fT over the unit gates on the node (finding 16). Sharing the finger halves the gates on each IF node and the DC in each load, so the load can double for the same output DC. The second conversion is 3 dB weaker (sqrt(2)/pi against 2/pi), which leaves about 3 dB of net gain, and the I/Q gain match depends on the switches and loads alone. The divide-by-four that will drive LO2 makes the four phases directly.
 
-The current scale I_IF is about 1.14 mA a side at tt, not the stated 0.6 mA, and the diode keeps a fifth of it through one fixed bypass unit a side, not 0.15 mA. The pair needs the current, with about 30 ohm of rppd degeneration, for its own IIP3 (-2.5 dBm alone at tt against -8.1 dBm at 0.6 mA and 5 ohm), and the fixed unit holds the mirror's current density. The supply power is POWER_TT at tt, under the limit of 9 mW.
+The current scale I_IF is about 1.14 mA a side at tt, not the stated 0.6 mA, and the diode keeps a fifth of it through one fixed bypass unit a side, not 0.15 mA. The pair needs the current, with about 30 ohm of rppd degeneration, for its own IIP3 (-2.5 dBm alone at tt against -8.1 dBm at 0.6 mA and 5 ohm), and the fixed unit holds the mirror's current density. The supply power is 5.12 mW at tt, under the limit of 9 mW.
 
-The plan builds the low-range capacitance from mirror units so that it tracks their gate capacitance. Mirror units parked off in the high range still loaded the IF node and cost 1.7 dB of high-range gain in the first cut, so the capacitance is a cap_cmim. Its tracking is the step bench's to show. It holds the step within STEP_RANGE over the four corners, and misses 11 dB at three crossed corners where the capacitor and the PMOS corners part (``make crossed``), which the pending list states.
+The plan builds the low-range capacitance from mirror units so that it tracks their gate capacitance. Mirror units parked off in the high range still loaded the IF node and cost 1.7 dB of high-range gain in the first cut, so the capacitance is a cap_cmim. Its tracking is the step bench's to show. It holds the step within 11.63 to 12.07 dB over the four corners, and misses 11 dB at three crossed corners where the capacitor and the PMOS corners part (``make crossed``), which the pending list states.

@@ -13,7 +13,50 @@ The circuit is hand-written SPICE on the PDK's sg13_lv devices, one subcircuit a
 
 ![Drawn core](doc/core_layout.png)
 
-RESULTS_PLACEHOLDER
+## Results
+
+Every figure of the first table comes from the `signoff run` of `make check` in `.ci/run` on a clean clone of this design (SIGNOFF OPEN), with the core extracted and the other blocks schematic. Signoff's own table calls such a figure "on the schematic", because the blocks around the core are. A range is selected by the `hi` pin (1: N = 4, 0: N = 1). Rows with samples use 30 fixed mismatch seeds at the typical corner.
+
+| row | limit | worst figure | where | status |
+|---|---|---|---|---|
+| function_tt: image rejection at tt, both ranges | at least 20 dB | 80.8 dB | tt, high range | met |
+| function: image rejection at every corner, both ranges | at least 20 dB | 78.8 dB | ff_cold, high range | met |
+| gain: conversion gain, RF pins to differential I, high range | at least 16 dB | 13.1 dB (15.2 dB at tt, 15.2 dB at ss_cold, 16.4 dB at ff_cold) | ss_hot | missed, pending |
+| gain_step | 11 to 13 dB | 11.63 dB (11.66 dB at tt, 12.07 dB at ss_hot, 11.89 dB at ff_cold) | ss_cold | met |
+| offset_i: sigma of the I output offset | at most 8 mV | 2.07 mV | tt, high range | met |
+| offset_q: sigma of the Q output offset | at most 8 mV | 1.79 mV | tt, high range | met |
+| iq_gain: mean plus or minus 3 sigma | within 0.25 dB | -0.041 dB | tt, low range | met |
+| iq_phase: mean plus or minus 3 sigma | within 2 degrees | +0.177 degrees | tt, high range | met |
+| power | at most 9 mW | 5.12 mW | tt, high range | met |
+| iip3 (model) | at least -10 dBm | not measured | | pending, no model yet |
+| model_gain (model against circuit) | within 1 dB | not measured | | pending, no model yet |
+| iip3_stretch (model) | at least -6 dBm | not measured | | stretch, no model yet |
+| nf_dsb (estimate from .noise) | at most 14 dB | not measured | | stretch, no model yet |
+
+The core's own configuration (`signoff/core.toml`) gives DRC 0, LVS matched, 10122 um^2 of area and the core_ac row (the finger's current over the IF current at 490 MHz, at least 8 dB): 8.07 dB at tt, 7.05 dB at ss_hot and 8.69 dB at ff_cold, so it is pending at ss_hot. Limits that are not met yet, design budgets that are missed, and every part of the specification not built yet are listed in `signoff/pending`, which `make check` prints at its end.
+
+The design's main trade is gain against the two-tone IIP3. The same CI run's tone bench and `make twotone` give these figures on the extracted core, high range. The IIP3 is in dBm available from the 100 ohm source at -40 dBm per tone, for the lower product (2.39 GHz) and the upper one (2.45 GHz), with the slopes between -45 and -40 dBm.
+
+| corner | gain | two-tone IIP3, lower and upper | slopes | input loss | output DC | least finger Vsd | switch margin | least pair drain |
+|---|---|---|---|---|---|---|---|---|
+| tt | 15.18 dB | -8.7 and -8.4 dBm | 2.6 and 2.9 | 1.60 dB | 0.457 V | 0.427 V | -0.110 V | 0.416 V |
+| ss_cold | 15.16 dB | -8.7 and -8.4 dBm | 2.8 and 2.7 | 1.64 dB | 0.417 V | 0.270 V | +0.033 V | 0.255 V |
+| ss_hot | 13.11 dB | -8.6 and -8.5 dBm | 3.3 and 3.2 | 1.60 dB | 0.452 V | 0.291 V | -0.063 V | 0.279 V |
+| ff_cold | 16.40 dB | -9.1 and -8.7 dBm | 2.6 and 3.0 | 1.65 dB | 0.452 V | 0.567 V | -0.145 V | 0.559 V |
+
+The lower product shares its output frequency with the image of the first tone, which the extracted core rejects by 75 to 90 dB, so at -45 dBm its reading moves by up to about 1 dB and its slope reads 2.6 to 3.3. The IM3 split by stage, the crossed corners and the sizings behind this trade are in the design review and the design notes.
+
+The IF pole bench gives these figures on the extracted core (`signoff sim signoff/downmix.toml ifpole --at hi=1,0`):
+
+| corner | IF pole, high range | lost at 490 MHz, high range | IF pole, low range | lost at 490 MHz, low range | bypass gate swing over IF swing, high range |
+|---|---|---|---|---|---|
+| tt | 0.74 GHz | 1.71 dB | 0.43 GHz | 3.72 dB | 1.36 percent |
+| ss_cold | 0.72 GHz | 1.74 dB | 0.44 GHz | 3.67 dB | 2.08 percent |
+| ss_hot | 0.66 GHz | 1.99 dB | 0.37 GHz | 4.79 dB | 1.97 percent |
+| ff_cold | 0.84 GHz | 1.45 dB | 0.44 GHz | 3.47 dB | 0.63 percent |
+
+MISMATCH_PLACEHOLDER
+
 
 ## Ports
 
