@@ -257,7 +257,7 @@ def twotone(low, high):
 
 def gain_and_dc(path):
     time, raw = load(path, STARTUP_VECTORS)
-    grid, wave = resample(time, raw)
+    grid, wave = resample(path, time, raw)
     a_rf = dft(grid, wave["rf_p"] - wave["rf_n"], F_RF)
     a_i = dft(grid, wave["bb_ip"] - wave["bb_in"], F_BB)
     if abs(a_i) < FLOOR_V:

@@ -241,6 +241,26 @@ def test_step(step_pair):
     assert figures("step", low, high)["step_db"] == pytest.approx(-12.0, abs=0.05)
 
 
+# Start-up against the operating point
+
+# The second run has 0.5 dB more I gain and its outputs sit 10 mV higher on
+# the I side, so the mean of the four outputs moves 5 mV.
+@pytest.mark.parametrize("order, sign", [("op first", 1), ("ramp first", -1)])
+def test_startup_shift(tmp_path, order, sign):
+    settled = make_raw(tmp_path, "settled")
+    shifted = make_raw(tmp_path, "shifted", i_amp=0.28 * 10 ** (0.5 / 20), i_cm=0.61)
+    pair = (settled, shifted) if sign > 0 else (shifted, settled)
+    values = figures("startup", *pair)
+    assert values["gain_shift_db"] == pytest.approx(0.5 * sign, abs=0.01)
+    assert values["out_dc_shift_mv"] == pytest.approx(5.0 * sign, abs=0.05)
+    assert values["gain_op_db"] == pytest.approx(20 * math.log10(7.0) + (0.5 if sign < 0 else 0), abs=0.05)
+
+
+def test_startup_missing_run(tmp_path, good):
+    missing = tmp_path / "startup_ramp.raw"
+    assert_fails("startup", good, missing, culprit=missing)
+
+
 # Two-tone IIP3
 
 @pytest.fixture(scope="module")

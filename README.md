@@ -120,7 +120,7 @@ The two-tone bench reads an IIP3 from each third-order product. The lower produc
 
 A run whose wanted tone (or a two-tone source tone) is under 1 mV, or whose raw file is missing, empty, short or unreadable, prints no figure and fails. Every such message begins with the file's path.
 
-The tests in `tests/` run small ngspice decks of known signals (`tests/cases/`) through the script: a tone of known gain, phase errors of -2 and +2 degrees and the pair in the other order, an I/Q gain error in both orders, offsets, minima placed on different nodes, a known input loss and gain, switch margins set on different phases and outputs next to bumps that must not count, the step in both orders, a two-tone case behind a 40 MHz pole with its products in both orders, slopes of 3 and 2, and truncated, missing, empty, short and incomplete raw files. `tests/test_merge_fingers.py` merges a small extracted netlist with equal fingers in both orientations, a finger of other junctions and a tied-off dummy, and feeds it garbled lines.
+The tests in `tests/` run small ngspice decks of known signals (`tests/cases/`) through the script: a tone of known gain, phase errors of -2 and +2 degrees and the pair in the other order, an I/Q gain error in both orders, offsets, minima placed on different nodes, a known input loss and gain, switch margins set on different phases and outputs next to bumps that must not count, the step in both orders, a two-tone case behind a 40 MHz pole with its products in both orders, slopes of 3 and 2, a start-up shift of gain and output DC in both orders, and truncated, missing, empty, short and incomplete raw files. `tests/test_merge_fingers.py` merges a small extracted netlist with equal fingers in both orientations, a finger of other junctions and a tied-off dummy, and feeds it garbled lines.
 
 One case is a listed miss, marked as an expected failure: with Q lagging I by exactly 90 degrees the image is exactly zero, so irr_db is infinite and the script refuses a run that should pass. Its neighbour lags by 89.8 degrees and tests the floor itself.
 
