@@ -250,6 +250,50 @@ The mirror, with the quad before it, sets the IM3 of the back end, and the switc
 
 The lower product at -10 MHz of I + jQ shares its frequency with the image of the 2.41 GHz tone. The extracted core's image rejection is 75 to 90 dB, so at -45 dBm per tone the image lies within about 5 dB of the lower product and moves its reading by up to about 1 dB, which is why slope_low reads 2.6 to 3.3. The upper product has no such neighbour, and its slope reads 2.7 to 3.2.
 
+Mismatch at every corner
+------------------------
+
+``make mismatch`` runs the 30-seed tone bench in both ranges at the four corners on the extracted core. The specification's mismatch rows are judged at tt alone, and every corner holds them with wide margins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - offset sigma I / Q, high
+     - I/Q gain, mean -3 to +3 sigma, high
+     - I/Q phase, high
+     - offset sigma I / Q, low
+     - I/Q gain, low
+     - I/Q phase, low
+   * - tt
+     - 2.07 / 1.79 mV
+     - -0.038 to +0.031 dB
+     - -0.16 to +0.18 deg
+     - 1.97 / 1.72 mV
+     - -0.041 to +0.033 dB
+     - -0.12 to +0.14 deg
+   * - ss_cold
+     - 1.62 / 1.47 mV
+     - -0.052 to +0.047 dB
+     - -0.03 to +0.04 deg
+     - 1.58 / 1.43 mV
+     - -0.051 to +0.044 dB
+     - -0.04 to +0.06 deg
+   * - ss_hot
+     - 1.89 / 1.66 mV
+     - -0.049 to +0.043 dB
+     - -0.07 to +0.09 deg
+     - 1.83 / 1.61 mV
+     - -0.047 to +0.041 dB
+     - -0.08 to +0.09 deg
+   * - ff_cold
+     - 2.07 / 1.78 mV
+     - -0.040 to +0.032 dB
+     - -0.24 to +0.26 deg
+     - 1.98 / 1.73 mV
+     - -0.042 to +0.034 dB
+     - -0.17 to +0.19 deg
+
 Crossed corners
 ---------------
 

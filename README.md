@@ -55,7 +55,16 @@ The IF pole bench gives these figures on the extracted core (`signoff sim signof
 | ss_hot | 0.66 GHz | 1.99 dB | 0.37 GHz | 4.79 dB | 1.97 percent |
 | ff_cold | 0.84 GHz | 1.45 dB | 0.44 GHz | 3.47 dB | 0.63 percent |
 
-MISMATCH_PLACEHOLDER
+`make mismatch` runs the 30-seed tone bench in both ranges at the four corners on the extracted core. Every corner holds the mismatch rows with wide margins (limits 8 mV, 0.25 dB and 2 degrees):
+
+| corner | offset sigma I / Q, high | I/Q gain, mean -3 to +3 sigma, high | I/Q phase, high | offset sigma I / Q, low | I/Q gain, low | I/Q phase, low |
+|---|---|---|---|---|---|---|
+| tt | 2.07 / 1.79 mV | -0.038 to +0.031 dB | -0.16 to +0.18 deg | 1.97 / 1.72 mV | -0.041 to +0.033 dB | -0.12 to +0.14 deg |
+| ss_cold | 1.62 / 1.47 mV | -0.052 to +0.047 dB | -0.03 to +0.04 deg | 1.58 / 1.43 mV | -0.051 to +0.044 dB | -0.04 to +0.06 deg |
+| ss_hot | 1.89 / 1.66 mV | -0.049 to +0.043 dB | -0.07 to +0.09 deg | 1.83 / 1.61 mV | -0.047 to +0.041 dB | -0.08 to +0.09 deg |
+| ff_cold | 2.07 / 1.78 mV | -0.040 to +0.032 dB | -0.24 to +0.26 deg | 1.98 / 1.73 mV | -0.042 to +0.034 dB | -0.17 to +0.19 deg |
+
+STARTUP_PLACEHOLDER
 
 
 ## Ports
@@ -85,7 +94,7 @@ These commands cover the work:
 
 | command | what it does |
 |---|---|
-| `make` | draws and extracts the core, then simulates the tone bench in both ranges, the step bench and the IF pole bench in both ranges at the typical corner, without mismatch, and prints the figures. It takes about MAKE_MINUTES minutes on 8 cores, and it ends with make's exit status 2 while one of their rows is missed, as the gain row is now. Results land in `build/sim/`. |
+| `make` | draws and extracts the core, then simulates the tone bench in both ranges, the step bench and the IF pole bench in both ranges at the typical corner, without mismatch, and prints the figures. It takes about 5 minutes on 8 cores, and it ends with make's exit status 2 while one of their rows is missed, as the gain row is now. Results land in `build/sim/`. |
 | `make check` | runs the tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` at its end, also when a run fails (it then still fails). Results land in `build/signoff/NAME/` (report.json, spec/table.md and every run's deck and log). |
 | `make twotone` | the two-tone at -45 and -40 dBm per tone, high range, at the four corners, into `build/twotone/` |
 | `make mismatch` | the 30-seed tone bench in both ranges at the four corners, into `build/mismatch/` |
