@@ -248,7 +248,7 @@ Each figure is the IIP3 in dBm available from the 100 ohm source, at -40 dBm per
 
 The mirror, with the quad before it, sets the IM3 of the back end, and the switches' intercept is about 9 dB above it. The back end alone misses its budget of -7.7 dBm by about 3 dB, and the whole chain is about 2 dB better than the back end alone. The pair's third-order term is compressive and partly cancels the mirror's, so the stage figures do not add, and the chain's IIP3 rests on that cancellation at every corner. A model that adds the stages' terms in power would read 2 to 3 dB low.
 
-The lower product at -10 MHz of I + jQ shares its frequency with the image of the 2.41 GHz tone. The extracted core's image rejection is 75 to 90 dB, so at -45 dBm per tone the image lies within about 5 dB of the lower product and moves its reading by up to about 1 dB, which is why slope_low reads 2.6 to 3.3. The upper product has no such neighbour, and its slope reads 2.7 to 3.2.
+The lower product at -10 MHz of I + jQ shares its frequency with the image of the 2.41 GHz tone. The extracted core's image rejection is 79 to 87 dB, so at -45 dBm per tone the image lies within about 5 dB of the lower product and moves its reading by up to about 1 dB, which is why slope_low reads 2.6 to 3.3. The upper product has no such neighbour, and its slope reads 2.7 to 3.2.
 
 Mismatch at every corner
 ------------------------

@@ -44,7 +44,7 @@ The design's main trade is gain against the two-tone IIP3. The same CI run's ton
 | ss_hot | 13.11 dB | -8.6 and -8.5 dBm | 3.3 and 3.2 | 1.60 dB | 0.452 V | 0.291 V | -0.063 V | 0.279 V |
 | ff_cold | 16.40 dB | -9.1 and -8.7 dBm | 2.6 and 3.0 | 1.65 dB | 0.452 V | 0.567 V | -0.145 V | 0.559 V |
 
-The lower product shares its output frequency with the image of the first tone, which the extracted core rejects by 75 to 90 dB, so at -45 dBm its reading moves by up to about 1 dB and its slope reads 2.6 to 3.3. The IM3 split by stage, the crossed corners and the sizings behind this trade are in the design review and the design notes.
+The lower product shares its output frequency with the image of the first tone, which the extracted core rejects by 79 to 87 dB, so at -45 dBm its reading moves by up to about 1 dB and its slope reads 2.6 to 3.3. The IM3 split by stage, the crossed corners and the sizings behind this trade are in the design review and the design notes.
 
 The IF pole bench gives these figures on the extracted core (`signoff sim signoff/downmix.toml ifpole --at hi=1,0`):
 
