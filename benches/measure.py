@@ -170,15 +170,20 @@ def tone(path):
     })
 
 
-def i_gain_db(path):
-    time, raw = load(path, STEP_VECTORS)
+def i_gain(path, names):
+    """I gain in dB, and the resampled waves."""
+    time, raw = load(path, names)
     grid, wave = resample(path, time, raw)
     a_rf = dft(grid, wave["rf_p"] - wave["rf_n"], F_RF)
     a_i = dft(grid, wave["bb_ip"] - wave["bb_in"], F_BB)
     if abs(a_i) < FLOOR_V:
         raise ValueError(f"{path}: I tone of {abs(a_i) * 1e3:.3g} mV is under the "
                          f"{FLOOR_V * 1e3:g} mV floor")
-    return finite(path, {"gain_db": db(abs(a_i) / abs(a_rf))})["gain_db"]
+    return db(abs(a_i) / abs(a_rf)), wave
+
+
+def i_gain_db(path):
+    return finite(path, {"gain_db": i_gain(path, STEP_VECTORS)[0]})["gain_db"]
 
 
 def step(high, low):
@@ -256,15 +261,9 @@ def twotone(low, high):
 
 
 def gain_and_dc(path):
-    time, raw = load(path, STARTUP_VECTORS)
-    grid, wave = resample(path, time, raw)
-    a_rf = dft(grid, wave["rf_p"] - wave["rf_n"], F_RF)
-    a_i = dft(grid, wave["bb_ip"] - wave["bb_in"], F_BB)
-    if abs(a_i) < FLOOR_V:
-        raise ValueError(f"{path}: I tone of {abs(a_i) * 1e3:.3g} mV is under the "
-                         f"{FLOOR_V * 1e3:g} mV floor")
+    gain, wave = i_gain(path, STARTUP_VECTORS)
     out_dc = np.mean((wave["bb_ip"] + wave["bb_in"] + wave["bb_qp"] + wave["bb_qn"]) / 4)
-    return db(abs(a_i) / abs(a_rf)), out_dc
+    return gain, out_dc
 
 
 def startup(from_op, from_ramp):
