@@ -125,7 +125,7 @@ These figures come from the extracted core in the ``signoff run`` of ``make chec
      - Figure here
    * - 1
      - Output DC at every corner, and start-up from a supply ramp (``make startup``)
-     - out_dc_v 0.457 V (tt), 0.417 V (ss_cold), 0.452 V (ss_hot), 0.452 V (ff_cold) in the high range, and within 4 mV of that in the low range. STARTUP_LINE
+     - out_dc_v 0.457 V (tt), 0.417 V (ss_cold), 0.452 V (ss_hot), 0.452 V (ff_cold) in the high range, and within 4 mV of that in the low range. ``make startup`` ramps the supply from 0 in 1 us and reads the window 1 us after the ramp: the gain lies within 0.016 dB and the output DC within 2.1 mV of a run from the operating point at every corner (tt 0.015 dB and 2.08 mV, ss_cold 0.014 dB and 2.09 mV, ss_hot 0.007 dB and 1.96 mV, ff_cold 0.014 dB and 2.00 mV).
    * - 2
      - Image rejection at every corner in both ranges
      - At least 78.8 dB (ff_cold, high range), against 98.5 dB on the first cut's schematic. The extracted core's small asymmetries set it now.

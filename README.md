@@ -64,7 +64,7 @@ The IF pole bench gives these figures on the extracted core (`signoff sim signof
 | ss_hot | 1.89 / 1.66 mV | -0.049 to +0.043 dB | -0.07 to +0.09 deg | 1.83 / 1.61 mV | -0.047 to +0.041 dB | -0.08 to +0.09 deg |
 | ff_cold | 2.07 / 1.78 mV | -0.040 to +0.032 dB | -0.24 to +0.26 deg | 1.98 / 1.73 mV | -0.042 to +0.034 dB | -0.17 to +0.19 deg |
 
-STARTUP_PLACEHOLDER
+`make startup` ramps the supply from 0 to vdd in 1 us and reads the tone bench's window 1 us after the ramp. At every corner the gain lies within 0.016 dB and the output DC within 2.1 mV (0.04 dB) of a run from the operating point, so the bias comes up to the one operating point from a ramp (extracted core, high range). `make crossed` runs the tone, step and IF pole benches at eight crossed corners. Every block converts there, and the gain step misses 11 dB at three of them (10.4 dB at ss_cold_bcs, 10.9 dB at ss_hot_bcs and fs_cold_low), which the pending list states. The design review has the whole table.
 
 
 ## Ports
@@ -98,7 +98,7 @@ These commands cover the work:
 | `make check` | runs the tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` at its end, also when a run fails (it then still fails). Results land in `build/signoff/NAME/` (report.json, spec/table.md and every run's deck and log). |
 | `make twotone` | the two-tone at -45 and -40 dBm per tone, high range, at the four corners, into `build/twotone/` |
 | `make mismatch` | the 30-seed tone bench in both ranges at the four corners, into `build/mismatch/` |
-| `make startup` | ramps the supply from 0 in 1 us at the four corners and compares the output DC and gain with a run from the operating point, into `build/startup/` |
+| `make startup` | ramps the supply from 0 in 1 us at the four corners and compares the output DC and gain with a run from the operating point, into `build/startup/` (about 20 minutes a run) |
 | `make crossed` | the tone, step and IF pole benches at eight crossed corners (`benches/crossed.toml`), into `build/crossed/` |
 | `make layout`, `make extract` | draw the core into `build/layout/core.gds`, then extract it into `build/extracted/` |
 | `make layout-png` | redraws `doc/core_layout.png` from the layout |
@@ -115,7 +115,7 @@ The testbenches are plain ngspice decks in `benches/` that include `cells/downmi
 | step | both ranges in one deck | gain_high_db, gain_low_db, step_db |
 | twotone | tones at 2.41 and 2.43 GHz, -45 and then -40 dBm each, high range | p_in_dbm, iip3_low_dbm, iip3_high_dbm, im3_low_dbv, im3_high_dbv (each once per level, ending in _low or _high), slope_low, slope_high |
 | ifpole | an AC sweep with the LOs held in their t = 0 state, one range | if_pole_ghz (the -3 dB point of RF pins to IF nodes), if_loss_490_db, bypass_gate_pct (the bypass gates' differential swing over the IF nodes' at 490 MHz, which means something in the high range only) |
-| startup | a run from the operating point, then one whose supply ramps from 0 over 1 us, each with the tone bench's window at its end | gain_op_db, gain_ramp_db, gain_shift_db, out_dc_op_v, out_dc_ramp_v, out_dc_shift_mv |
+| startup | a run from the operating point, then one whose supply ramps from 0 over 1 us and settles for 1 us more, each with the tone bench's window at its end | gain_op_db, gain_ramp_db, gain_shift_db, out_dc_op_v, out_dc_ramp_v, out_dc_shift_mv |
 | split_pair | a DC sweep of the pair alone, with an ideal tail current and its drains held at the quad's DC | pair_gm_ms, pair_iip3_dbm |
 | split_back | the two-tone with a linear transconductor in place of the pair (`gmx`, `iif`), so that the quad, mirror, switches and loads are the only nonlinear parts | the two-tone figures, plus gain_src_db and the output intercepts oip3_*_dbv |
 | split_switch | the two-tone with ideal finger currents into the LO2 switches and loads | as split_back |
