@@ -73,7 +73,7 @@ The first cut widened the rsil degeneration from 2 to 6 um, in the belief that t
 
 ## The extracted core ran seven times slower
 
-Magic writes every finger of a generated device as a device of its own, so the extracted core held 270 transistors against the schematic's 36, and one tone run on it took 7.0 minutes against 48 s on the schematic (tt, one thread). A whole `signoff run` would have taken about seven times the CPU budget of CI. The fix is `layout/merge_fingers.py`, which writes identical fingers on the same four nets back as one device with `m`, and drops dummies whose four terminals sit on one rail. The configuration takes that netlist as the core's extraction (`extracted`), and signoff still matches it against the schematic and compares its capacitance with its own extraction. It gives 46 devices, and the tone run's gain agrees with the unmerged netlist's within 0.002 dB (12.487 and 12.485 dB, tt, first sizing). A first version merged the fingers with `ng` instead, which moved the IF pole from 0.54 to 0.62 GHz, because the model's multi-finger geometry is not that of separate fingers. With `m` the pole and gain are those of the unmerged netlist, and the kit's mismatch model divides the threshold spread by the square root of `m`, as it would for the separate fingers' sum.
+Magic writes every finger of a generated device as a device of its own, so the extracted core held 270 transistors against the schematic's 36, and one tone run on it took 7.0 minutes against 48 s on the schematic (tt, one thread). A whole `signoff run` would have taken about seven times the CPU budget of CI. The fix is `layout/merge_fingers.py`, which writes identical fingers on the same four nets back as one device with `m`, and drops dummies whose four terminals sit on one rail. The configuration takes that netlist as the core's extraction (`extracted`), and signoff still matches it against the schematic and compares its capacitance with its own extraction. It gives 46 devices at the first sizing (50 at the shipped one), and the tone run's gain agrees with the unmerged netlist's within 0.002 dB (12.487 and 12.485 dB, tt, first sizing). A first version merged the fingers with `ng` instead, which moved the IF pole from 0.54 to 0.62 GHz, because the model's multi-finger geometry is not that of separate fingers. With `m` the pole and gain are those of the unmerged netlist, and the kit's mismatch model divides the threshold spread by the square root of `m`, as it would for the separate fingers' sum.
 
 ## The core's wiring went into the schematic's place
 
@@ -98,3 +98,7 @@ With 24 um mirror units the bypass units' gate-drain capacitance put 2.3 percent
 ## Two parameters in one --at made a sweep
 
 `signoff sim ... --at kx=0.008,iif=1.2e-3` reads the comma as a sweep of kx, so kx took a meaningless value and iif kept its default, and two split runs were lost. Give each parameter its own `--at`.
+
+## The start-up run read the bench's coupling capacitors
+
+The first start-up runs read the window 50 ns after the supply ramp ended, and gave the gain within 0.03 dB but the output DC 6 to 9 mV above the run from the operating point (extracted, every corner). A tone run from the operating point with a 350 ns settle gave the same output DC as the 50 ns one (0.4574 V at tt), so the ramp run was the one not settled. The RF pins' DC sat 3 mV high, because the bench's 20 pF coupling capacitors charge through the 10 kohm gate-bias resistors with a 200 ns time constant. The ramp run now settles 1 us after the ramp, which leaves 2.1 mV at most. A first batch of these runs also hit signoff's 30-minute limit for a run while the machine was shared, so the bench has 120 minutes.
