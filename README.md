@@ -44,6 +44,15 @@ The design's main trade is gain against the two-tone IIP3. The same CI run's ton
 | ss_hot | 13.11 dB | -8.6 and -8.5 dBm | 3.3 and 3.2 | 1.60 dB | 0.452 V | 0.291 V | -0.063 V | 0.279 V |
 | ff_cold | 16.40 dB | -9.1 and -8.7 dBm | 2.6 and 3.0 | 1.65 dB | 0.452 V | 0.567 V | -0.145 V | 0.559 V |
 
+The IM3 split by stage, at -40 dBm per tone (lower and upper product), shows that the mirror with the quad sets the back end's IM3, and that the pair's compressive term partly cancels it in the whole chain:
+
+| stage | tt | ss_hot | run |
+|---|---|---|---|
+| pair alone, ideal tail | -2.5 dBm | -1.6 dBm | split_pair, schematic |
+| quad, mirror, switches and loads behind a linear transconductor of the pair's Gm | -11.3 and -10.5 dBm | -11.6 and -10.7 dBm | split_back, extracted |
+| switches and loads alone, ideal finger currents | output intercept 13.4 and 15.1 dBV | 13.1 and 14.8 dBV | split_switch, extracted |
+| whole chain | -8.7 and -8.4 dBm (output intercept 3.9 and 5.1 dBV) | -8.6 and -8.5 dBm (2.0 and 3.0 dBV) | `make twotone`, extracted |
+
 The lower product shares its output frequency with the image of the first tone, which the extracted core rejects by 79 to 87 dB, so at -45 dBm its reading moves by up to about 1 dB and its slope reads 2.6 to 3.3. The IM3 split by stage, the crossed corners and the sizings behind this trade are in the design review and the design notes.
 
 The IF pole bench gives these figures on the extracted core (`signoff sim signoff/downmix.toml ifpole --at hi=1,0`):
