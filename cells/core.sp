@@ -68,7 +68,7 @@ xon4 fn ifn vdd vdd sg13_lv_pmos w=24u l=0.18u ng=8
 * switch's well is tied to its finger to avoid the body effect.
 * 40 um leaves the finger 0.27 V at ss_cold for about 0.9 mA. At 24 um
 * the finger neared triode at the slow corners and the two-tone IIP3 fell to
-* -10.4 dBm there, while 64 um cost it at ff_cold.
+* -10.4 dBm there, while 48 um cost it at ff_cold and 64 um at ss_hot.
 xspi bbip lo2ip fp fp sg13_lv_pmos w=40u l=0.13u ng=10
 xspq bbqn lo2qn fp fp sg13_lv_pmos w=40u l=0.13u ng=10
 xspib bbin lo2in fp fp sg13_lv_pmos w=40u l=0.13u ng=10
