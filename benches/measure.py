@@ -273,6 +273,11 @@ def startup(from_op, from_ramp):
             "out_dc_op_v": dc_op, "out_dc_ramp_v": dc_ramp, "out_dc_shift_mv": (dc_ramp - dc_op) * 1e3}
 
 
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {float(value):.6f}")
+
+
 BENCHES = {"tone": (tone, ["tone.raw"]), "step": (step, ["step_high.raw", "step_low.raw"]),
            "twotone": (twotone, ["twotone_low.raw", "twotone_high.raw"]),
            "startup": (startup, ["startup_op.raw", "startup_ramp.raw"])}
@@ -302,8 +307,7 @@ def main(args):
         print(f"measure: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {float(value):.6f}")
+    report(figures)
     return 0
 
 

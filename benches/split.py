@@ -40,8 +40,7 @@ def main(args):
         print(f"split: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {float(value):.6f}")
+    measure.report(figures)
     return 0
 
 
