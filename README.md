@@ -112,7 +112,7 @@ These commands cover the work:
 | `make layout`, `make extract` | draw the core into `build/layout/core.gds`, then extract it into `build/extracted/` |
 | `make layout-png` | redraws `doc/core_layout.png` from the layout |
 
-`.ci/run` installs the system packages it needs, calls `make check` and prints its wall and CPU time. One tone run on the extracted core takes about 65 s on one thread, and `.ci/run` took 1223 s of wall time (about 20 minutes) and 128 minutes of CPU time on 8 cores, nearly all of it in `signoff run`.
+`.ci/run` installs the system packages it needs, calls `make check` and prints its wall and CPU time. One tone run on the extracted core takes about 65 s on one thread, and `.ci/run` took 1148 s of wall time (about 19 minutes) and 121 minutes of CPU time on 8 cores, nearly all of it in `signoff run`.
 
 ## Testbenches
 
