@@ -10,7 +10,7 @@ JOBS ?= $(shell nproc)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PLOT := $(if $(PYTHON_EXE),$(PYTHON_EXE),klayout -zz -r)
 
-.PHONY: all sim test signoff check twotone mismatch startup crossed layout extract layout-png clean
+.PHONY: all sim test signoff check twotone curves mismatch startup crossed layout extract layout-png clean
 
 all: sim
 
@@ -63,6 +63,12 @@ check: test signoff
 # Run the two-tone at -45 and -40 dBm per tone, high range, every corner
 twotone: $(VENV)/ready extract
 	signoff sim signoff/downmix.toml twotone --corner $(CORNERS) -j $(JOBS) --out build/twotone
+
+# Run the two-tone sweep and the step bench, then plot them into doc/
+curves: $(VENV)/ready extract
+	signoff sim signoff/downmix.toml sweep --corner tt --out build/curves/sweep -j $(JOBS)
+	signoff sim signoff/downmix.toml step --corner $(CORNERS) -j $(JOBS) --out build/curves/step
+	$(PYTHON) doc/plots.py
 
 # Run the 30-seed tone bench in both ranges at every corner
 mismatch: $(VENV)/ready extract

@@ -1,0 +1,45 @@
+Model block: LO2 switching pairs conversion
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+
+.param t1 = {1/1.92g}
+.param t2 = {4*t1}
+
+* core in the high range with its outputs held at the mixer's DC
+xbias iref vbias ifp ifn vcm vdd 0 bias
+xcore ifp ifn vcm hi lo2ip lo2in lo2qp lo2qn oip oin oqp oqn vdd 0 core
+vsup vdd 0 {vdd}
+iref vdd iref 50u
+vhi hi 0 {vdd}
+voip oip 0 {vout}
+voin oin 0 {vout}
+voqp oqp 0 {vout}
+voqn oqn 0 {vout}
+
+* quad with LO1 held, carrying the IF DC, and an IF tone
+xquad gdp gdn lo1p lo1n ifp ifn 0 quad
+igdp gdp 0 {iif}
+igdn gdn 0 {iif}
+vlo1p lo1p 0 {vdd}
+vlo1n lo1n 0 0
+itonep ifp 0 sin(0 {iac/2} 490meg 0 0 0)
+itonen ifn 0 sin(0 {iac/2} 490meg 0 0 180)
+
+* LO2 of the benches, four phases of 25 percent
+vlo2ip l2ip 0 pulse({vdd} 0 30p 80p 80p {t1-40p} {t2})
+vlo2qn l2qn 0 pulse({vdd} 0 {t1+30p} 80p 80p {t1-40p} {t2})
+vlo2in l2in 0 pulse({vdd} 0 {2*t1+30p} 80p 80p {t1-40p} {t2})
+vlo2qp l2qp 0 pulse(0 {vdd} 70p 80p 80p {3*t1-120p} {t2})
+rlo2ip l2ip lo2ip 50
+rlo2in l2in lo2in 50
+rlo2qp l2qp lo2qp 50
+rlo2qn l2qn lo2qn 50
+
+.control
+set num_threads=1
+tran 5p 120n 0 10p
+let i_bb = i(voip) - i(voin)
+let q_bb = i(voqp) - i(voqn)
+write lo2.raw i_bb q_bb
+.endc
+.end

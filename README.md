@@ -106,6 +106,7 @@ These commands cover the work:
 | `make` | draws and extracts the core, then simulates the tone bench in both ranges, the step bench and the IF pole bench in both ranges at the typical corner, without mismatch, and prints the figures. It takes about 5 minutes on 8 cores, and it ends with make's exit status 2 while one of their rows is missed, as the gain row is now. Results land in `build/sim/`. |
 | `make check` | runs the tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` at its end, also when a run fails (it then still fails). Results land in `build/signoff/NAME/` (report.json, spec/table.md and every run's deck and log). |
 | `make twotone` | the two-tone at -45 and -40 dBm per tone, high range, at the four corners, into `build/twotone/` |
+| `make curves` | the two-tone from -50 to -25 dBm per tone, high range, at tt, and the step bench at the four corners, into `build/curves/`, then redraws `doc/twotone_sweep.png` and `doc/gain_corners.png` |
 | `make mismatch` | the 30-seed tone bench in both ranges at the four corners, into `build/mismatch/` |
 | `make startup` | ramps the supply from 0 in 1 us at the four corners and compares the output DC and gain with a run from the operating point, into `build/startup/` (about 20 minutes a run) |
 | `make crossed` | the tone, step and IF pole benches at eight crossed corners (`benches/crossed.toml`), into `build/crossed/` |
