@@ -21,9 +21,11 @@ OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 # IF node guess for the first transconductor run, below vdd
 IF_DROP = 0.55
 
-# Small-signal drive of the conversion runs
-RF_CURRENT = 40e-6
+# Small-signal drive of the LO2 runs, and each tone of the quad's two-tone,
+# about what the pair gives at -40 dBm per tone
 IF_CURRENT = 40e-6
+RF_TONES = 80e-6
+IF_PRODUCTS = [490e6, 510e6, 470e6, 530e6]
 
 # DC sweep spans for the Taylor fits
 PAIR_SPAN = 40e-3
@@ -81,35 +83,43 @@ def deck_text(name, params):
 
 
 def start(folder, name, text):
+    """Start ngspice on a deck, with its printout and its messages in separate logs.
+
+    The two streams go to separate files, because a message can land in the
+    middle of a printed line when both share one.
+    """
     path = os.path.join(folder, name)
     with open(path, "w") as file:
         file.write(text)
-    logfile = open(path + ".log", "w")
-    process = subprocess.Popen(["ngspice", "-b", name], cwd=folder, stdout=logfile,
-                               stderr=subprocess.STDOUT)
-    return process, logfile, path + ".log"
+    output = open(path + ".log", "w")
+    messages = open(path + ".err", "w")
+    process = subprocess.Popen(["ngspice", "-b", name], cwd=folder, stdout=output, stderr=messages)
+    return process, (output, messages), path
 
 
 def finish(name, job, expected):
     """Wait for a run and return what it printed, failing on any error."""
-    process, logfile, logpath = job
+    process, logs, path = job
     status = process.wait()
-    logfile.close()
-    with open(logpath, errors="replace") as file:
-        text = file.read()
+    for log_file in logs:
+        log_file.close()
+    with open(path + ".log", errors="replace") as file:
+        printed = file.read()
+    with open(path + ".err", errors="replace") as file:
+        messages = file.read()
     if status != 0:
-        raise BenchError(f"{name}: ngspice exited with {status} (see {logpath})")
-    for line in text.splitlines():
+        raise BenchError(f"{name}: ngspice exited with {status} (see {path}.log and .err)")
+    for line in (printed + "\n" + messages).splitlines():
         if re.match(r"^\s*(error|fatal)", line, re.IGNORECASE) or "aborted" in line.lower():
-            raise BenchError(f"{name}: {line.strip()} (see {logpath})")
+            raise BenchError(f"{name}: {line.strip()} (see {path}.log and .err)")
     values = {}
-    for line in text.splitlines():
+    for line in printed.splitlines():
         match = PRINTED.match(line)
         if match:
             values[match.group(1)] = float(match.group(2))
     missing = [key for key in expected if key not in values]
     if missing:
-        raise BenchError(f"{name}: not printed: {', '.join(missing)} (see {logpath})")
+        raise BenchError(f"{name}: not printed: {', '.join(missing)} (see {path}.log)")
     return values
 
 
@@ -218,11 +228,20 @@ def mirror_block(folder, vdd, current, rhalf):
 
 
 def quad_block(folder, vdd, vif):
-    simulate(folder, "quad.sp", {"vdd": vdd, "vif": vif, "irf": RF_CURRENT})
+    """LO1 quad: conversion and own IM3 from two tones into held IF nodes.
+
+    kappa is the IM3 against the IF tones, IM3 = kappa a1^2 conj(a2), for
+    the lower and the upper product.
+    """
+    simulate(folder, "quad.sp", {"vdd": vdd, "vif": vif, "irf": RF_TONES})
     path = os.path.join(folder, "quad.raw")
     time, wave = measure.load(path, ["iif"])
     grid, wave = measure.resample(path, time, wave)
-    return abs(measure.dft(grid, wave["iif"], mixer.F_IF)) / RF_CURRENT
+    tone = {freq: measure.dft(grid, wave["iif"], freq) for freq in IF_PRODUCTS}
+    conversion = (abs(tone[mixer.F_IF]) + abs(tone[mixer.F_IF2])) / 2 / RF_TONES
+    kappa = (tone[2 * mixer.F_IF - mixer.F_IF2] / (tone[mixer.F_IF] ** 2 * np.conj(tone[mixer.F_IF2])),
+             tone[2 * mixer.F_IF2 - mixer.F_IF] / (tone[mixer.F_IF2] ** 2 * np.conj(tone[mixer.F_IF])))
+    return conversion, kappa
 
 
 def baseband(folder, name):
@@ -328,14 +347,14 @@ def main():
     rhalf = 1 / (1 / resistance + 1 / mixer.R_BENCH) / 2
     mirror, core = mirror_block(folder, vdd, pair.current, rhalf)
     resistance, load_noise = load_block(folder, vdd, core["vout"])
-    quad = quad_block(folder, vdd, core["vif"])
+    quad, quad_im3 = quad_block(folder, vdd, core["vif"])
     lo2, handed = lo2_block(folder, vdd, pair.current, core["vout"],
                             mirror.at(mirror.response, mixer.F_IF), resistance)
     sigma = load_mismatch(folder, core["vout"])
     blocks = mixer.Blocks(
         pair=pair, mirror=mirror,
-        switches=mixer.Switches(quad=quad, lo2=lo2, switched=handed, c_x=core["c_x"],
-                                bend=core["bend"], headroom=core["headroom"]),
+        switches=mixer.Switches(quad=quad, quad_im3=quad_im3, lo2=lo2, switched=handed,
+                                c_x=core["c_x"], bend=core["bend"], headroom=core["headroom"]),
         load=mixer.Load(resistance=resistance, noise=load_noise, sigma=sigma, out_dc=core["vout"]),
         temperature=temperature)
     figures = mixer.figures(blocks)

@@ -144,6 +144,9 @@ These figures come from the extracted core in the ``signoff run`` of ``make chec
    * - 10
      - gain_step at every corner
      - step_db 11.66 dB (tt), 11.63 dB (ss_cold), 12.07 dB (ss_hot), 11.89 dB (ff_cold).
+   * - 4, 12, 15
+     - The model bench's IIP3 with the mirror's and the output branch's terms, and its clip level, at every corner
+     - iip3_dbm -7.3 dBm (tt), -7.4 dBm (ss_cold), -7.3 dBm (ss_hot), -8.7 dBm (ff_cold), with the mirror's term alone at -4.1 to -5.1 dBm and the output branch's at -5.4 to +1.2 dBm. The clip is the diode's DC at every corner, -19.7, -21.0, -19.0 and -20.1 dBm, ahead of the pair's own limit and the outputs' headroom. The model's agreement with the transistors is in its own section below.
    * - 14
      - power at tt
      - 5.12 mW in both ranges (limit 9 mW).
@@ -178,13 +181,13 @@ Third round
      - serious
      - The pair is 288/0.3 um at about 1.14 mA a side with about 30 ohm of rppd degeneration, and the quad 32/0.13 um. The two-tone make target runs at every corner at two levels, and split benches separate the stages.
      - ``make twotone`` (extracted), split_pair and split_back
-     - At -40 dBm per tone, lower and upper product: -8.7 and -8.4 dBm (tt), -8.7 and -8.4 dBm (ss_cold), -8.6 and -8.5 dBm (ss_hot), -9.1 and -8.7 dBm (ff_cold), extracted, against -10.0 dBm (tt) and -10.5 dBm (ss_hot) for the first cut in the third round's trials. The pair alone gives -2.5 dBm (tt), -2.3 dBm (ss_cold), -1.6 dBm (ss_hot) and -3.3 dBm (ff_cold). The model's IIP3 row is not built yet.
+     - At -40 dBm per tone, lower and upper product: -8.7 and -8.4 dBm (tt), -8.7 and -8.4 dBm (ss_cold), -8.6 and -8.5 dBm (ss_hot), -9.1 and -8.7 dBm (ff_cold), extracted, against -10.0 dBm (tt) and -10.5 dBm (ss_hot) for the first cut in the third round's trials. The pair alone gives -2.5 dBm (tt), -2.3 dBm (ss_cold), -1.6 dBm (ss_hot) and -3.3 dBm (ff_cold). The model's IIP3 and its agreement are in the section on the model below.
    * - 19
      - A smaller diode share buys gain by clipping earlier, which a small-signal IIP3 does not see.
      - serious
-     - The clip level is to be printed by the model. The two-tone runs at -45 and -40 dBm per tone.
-     - model (not built yet), and a hand estimate here
-     - The diode (0.23 mA at tt) runs out when the IF amplitude Gm v (2/pi) reaches its DC, at about -27 dBm available at tt (Gm of 11.0 mS from split_pair, 1.6 dB of input loss). Two tones at -40 dBm each peak like one tone at -34 dBm, about 7 dB under it. This is a hand estimate, not a model figure.
+     - The model prints its clip level beside its IIP3. The two-tone runs at -45 and -40 dBm per tone.
+     - clip_dbm of the model bench at every corner
+     - The clip is where a side's IF current reaches the diode's DC (0.23 mA at tt), at -19.7 dBm (tt), -21.0 dBm (ss_cold), -19.0 dBm (ss_hot) and -20.1 dBm (ff_cold). Two tones at -40 dBm each peak like one tone at -34 dBm, 13 dB or more under it. A hand estimate of the previous round put it at -27 dBm, with the IF current reckoned at the full 2/pi and without the mirror's roll-off.
    * - 20
      - The output DC at ss_hot left the finger little room under a two-tone.
      - minor
@@ -202,7 +205,7 @@ Third round
      - serious
      - The tone bench prints the on switch's margin to its threshold. C_X enters the gain budget.
      - switch_margin_v of the tone bench at ss_hot, an AC run of the finger node (schematic), and the extraction
-     - C_X is 266 fF (tt) and 262 fF (ss_hot) on the schematic from the devices alone (four 40 um switches and four units), and the extraction adds 70 fF of wiring, against a budget of 50 fF. The budget is missed, because wider switches kept the finger out of triode at the slow corners, which was worth more than the switched capacitance (design notes). switch_margin_v is -0.063 V at ss_hot, so the on switch is in triode there.
+     - C_X is 266 fF (tt) and 262 fF (ss_hot) on the schematic from the devices alone (four 40 um switches and four units), and the extraction adds 70 fF of wiring, against a budget of 50 fF. The model bench reads 327 fF (tt) at the extracted finger node, of which the LO2 pairs hand 103 fF (tt), 55 fF (ss_cold), 86 fF (ss_hot) and 126 fF (ff_cold) from output to output, because the on switch holds the drain near saturation. The budget is missed, because wider switches kept the finger out of triode at the slow corners, which was worth more than the switched capacitance (design notes). switch_margin_v is -0.063 V at ss_hot, so the on switch is in triode there.
    * - 23
      - Two-tone levels of -35 dBm per tone would sit at the clip.
      - minor
@@ -214,7 +217,7 @@ Third round
      - serious
      - The pair stays at 288 um, and the tone bench prints the input loss.
      - input_loss_db of the tone bench at every corner
-     - input_loss_db 1.60 dB (tt), 1.64 dB (ss_cold), 1.60 dB (ss_hot), 1.65 dB (ff_cold), within the 2 dB budget.
+     - input_loss_db 1.60 dB (tt), 1.64 dB (ss_cold), 1.60 dB (ss_hot), 1.65 dB (ff_cold), within the 2 dB budget. The model bench's AC run of the transconductor gives 540 fF a side at tt (534 to 557 fF over the corners), and the model's IIP3 referred to the pins is printed beside its IIP3 from the source (iip3_pins_dbm, -8.7 dBm at tt).
    * - 25
      - The back end sets the IM3, and the LO2 switch width trades the slow corners against the fast one.
      - minor
@@ -249,6 +252,52 @@ Each figure is the IIP3 in dBm available from the 100 ohm source, at -40 dBm per
 The mirror, with the quad before it, sets the IM3 of the back end, and the switches' intercept is about 9 dB above it. The back end alone misses its budget of -7.7 dBm by about 3 dB, and the whole chain is about 2 dB better than the back end alone. The pair's third-order term is compressive and partly cancels the mirror's, so the stage figures do not add, and the chain's IIP3 rests on that cancellation at every corner. A model that adds the stages' terms in power would read 2 to 3 dB low.
 
 The lower product at -10 MHz of I + jQ shares its frequency with the image of the 2.41 GHz tone. The extracted core's image rejection is 79 to 87 dB, so at -45 dBm per tone the image lies within about 5 dB of the lower product and moves its reading by up to about 1 dB, which is why slope_low reads 2.6 to 3.3. The upper product has no such neighbour, and its slope reads 2.7 to 3.2.
+
+The model against the transistors
+---------------------------------
+
+The model bench (``benches/model_bench.py``, in every ``signoff run`` of ``make check``) simulates the blocks at each corner through the corner's header and netlist, with the core extracted, and runs the whole circuit's tone once. ``model/mixer.py`` turns the block results into figures. Its IIP3 adds as complex Volterra kernels the pair's gm3 from a DC sweep with an ideal tail, the quad's own IM3 from a two-tone into held IF nodes, the mirror node's nonlinear current and charge against its measured admittance, and the output branch, whose handed charge follows the on output through a cubic. The transistor column is ``make twotone`` on the extracted core at -40 dBm per tone, lower product then upper.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22 14 16 14
+
+   * - Corner
+     - Two-tone, transistors
+     - Model
+     - Model minus transistors
+     - Model gain and circuit gain
+     - Gain error
+   * - tt
+     - -8.7 and -8.4 dBm
+     - -7.3 and -6.7 dBm
+     - +1.4 and +1.7 dB
+     - 15.59 and 15.18 dB
+     - +0.41 dB
+   * - ss_cold
+     - -8.7 and -8.4 dBm
+     - -7.4 and -6.9 dBm
+     - +1.3 and +1.5 dB
+     - 15.53 and 15.16 dB
+     - +0.37 dB
+   * - ss_hot
+     - -8.6 and -8.5 dBm
+     - -7.3 and -7.0 dBm
+     - +1.3 and +1.5 dB
+     - 13.72 and 13.11 dB
+     - +0.61 dB
+   * - ff_cold
+     - -9.1 and -8.7 dBm
+     - -8.7 and -8.5 dBm
+     - +0.4 and +0.2 dB
+     - 16.63 and 16.40 dB
+     - +0.23 dB
+
+The gain agrees within 0.61 dB at every corner, so the model_gain row is met. The IIP3 agrees within 1 dB at ff_cold only, and reads 1.3 to 1.7 dB high at the other three corners, so the agreement is on the pending list. The terms were checked one block at a time at tt with transients in a scratch folder. The mirror's kernel gives the IM3 of the core alone under IF current tones within 0.2 dB of IIP3 on the lower product and 1.3 dB on the upper. With the LO2 pairs switching into the loads as well, the mirror and output-branch terms give the output IM3 within 0.3 dB. The Volterra code itself reproduces a behavioural node of known polynomials within 0.3 percent. What the model misses lies ahead of the IF nodes. The split_chain bench keeps the pair biased and silent and adds a linear transconductance at its drains. It gives 2.0 dB less gain than the model with the same transconductance, and an IIP3 (-8.6 and -7.4 dBm at tt, -9.2 and -8.4 dBm at ss_hot, from the source) within 0.6 dB of the model's only because the lower IF current and the larger IM3 for it offset. The quad commutating into the live mirror node delivers less IF current and more IM3 than its held-node run and the IF-driven core predict, and the model holds no term for that interaction. The design notes give the four versions of the mirror's sweep that were run.
+
+The iip3 row is met on the model at every corner (-7.3 to -8.7 dBm), and the transistor two-tone meets the same limit (-8.4 to -9.1 dBm). The stretch row of -6 dBm is missed on both. The noise figure is an estimate from .noise of each block, with white noise folded over the odd LO harmonics and the switches' commutation noise left out: 15.1 dB (tt), 14.8 dB (ss_cold), 16.8 dB (ss_hot) and 13.4 dB (ff_cold), against the stretch row's 14 dB. The model's offset and I/Q sigmas count the loads' mismatch alone (a 30-instance draw of the load cell at each corner). They give an offset sigma of 1.04 to 1.14 mV against 1.79 to 2.07 mV from the 30-seed tone runs, an I/Q gain sigma of 0.013 to 0.014 dB against 0.012 to 0.017 dB, and an I/Q phase sigma of 0.017 to 0.018 degrees against 0.012 to 0.083 degrees (0.057 at tt), so the switches' and fingers' mismatch, which the model leaves out, sets the offset's rest and most of the phase error.
+
+The planted model fault names the pair's sources on the tail, so the pair runs without its degeneration. The model's IIP3 then falls to -13.2 dBm at ss_cold and -10.2 dBm at ss_hot, and ``signoff run`` catches it on the iip3 row.
 
 Mismatch at every corner
 ------------------------

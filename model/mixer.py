@@ -76,6 +76,8 @@ class Mirror:
 class Switches:
     """Conversion of the LO1 quad (2/pi ideal) and of the LO2 pairs (sqrt(2)/pi ideal) per sideband.
 
+    quad_im3 is the quad's own IM3 against its IF tones, kappa in
+    IM3 = kappa a1^2 conj(a2), for the lower and the upper product.
     switched is the capacitance that the LO2 pairs hand from output to
     output, c_x the finger drain's own, and bend the cubic term k3 of the
     drain's voltage against the on output's, v_fp = k1 v + k2 v^2 + k3 v^3.
@@ -83,6 +85,7 @@ class Switches:
     loses 1 dB of current.
     """
     quad: float
+    quad_im3: tuple
     lo2: float
     switched: float
     c_x: float
@@ -188,18 +191,22 @@ def mirror_im3(mirror, f1, f2):
 def im3_terms(blocks, f1, f2):
     """Fundamental and IM3 finger currents per pin volt, with the cubic's 3/4 left out.
 
-    The pair's gm3 reaches the finger through the quad and the mirror's
-    linear response, and the mirror adds its own kernel on IF tones of
-    c_quad gm per volt. A differential kernel is a quarter of the side's.
+    The pair's gm3 and the quad's own term reach the finger through the
+    mirror's linear response, and the mirror adds its own kernel on IF
+    tones of c_quad gm per volt. A differential kernel is a quarter of the
+    side's.
     """
     pair = blocks.pair
     quad = blocks.switches.quad
     mirror = blocks.mirror
     f3 = 2 * f1 - f2
+    kappa = blocks.switches.quad_im3[1 if f1 > f2 else 0]
     fundamental = transfer(blocks, f1)
-    from_pair = pair.gm3 * quad * mirror.at(mirror.response, f3)
+    through = mirror.at(mirror.response, f3)
+    from_pair = pair.gm3 * quad * through
+    from_quad = 4 / 3 * kappa * (quad * pair.gm) ** 3 * through
     from_mirror = quad * abs(quad) ** 2 * pair.gm ** 3 * mirror_im3(mirror, f1, f2) / 4
-    return fundamental, from_pair, from_mirror
+    return fundamental, {"pair": from_pair, "quad": from_quad, "mirror": from_mirror}
 
 
 def amplitude_dbm(amplitude):
@@ -223,17 +230,17 @@ def branch_im3(blocks, f1, f2):
     return -cubic * tone(f1) ** 2 * np.conj(tone(f2))
 
 
-def iip3(blocks, upper=False, parts=("pair", "mirror", "branch")):
+def iip3(blocks, upper=False, parts=("pair", "quad", "mirror", "branch")):
     """IIP3 in dBm available from the source, from the lower (2 f1 - f2) or upper product.
 
     A^2 = 4/3 |fundamental| / |IM3| at the output, where the lower product
     lands at -f_BB of I + jQ and meets the load there, as the two-tone bench
-    reads it. parts picks the pair's, the mirror's and the output branch's
-    terms.
+    reads it. parts picks the pair's, the quad's, the mirror's and the output
+    branch's terms.
     """
     f1, f2 = (F_IF2, F_IF) if upper else (F_IF, F_IF2)
-    fundamental, from_pair, from_mirror = im3_terms(blocks, f1, f2)
-    current = ("pair" in parts) * from_pair + ("mirror" in parts) * from_mirror
+    fundamental, terms = im3_terms(blocks, f1, f2)
+    current = sum(value for name, value in terms.items() if name in parts)
     f_tone = f1 - F_LO2
     f_im3 = 2 * f1 - f2 - F_LO2
     if upper:
@@ -321,6 +328,7 @@ def figures(blocks):
         "iip3_high_dbm": upper,
         "iip3_pins_dbm": pins_dbm(blocks, worst),
         "iip3_pair_dbm": min(iip3(blocks, parts=("pair",)), iip3(blocks, True, ("pair",))),
+        "iip3_quad_dbm": min(iip3(blocks, parts=("quad",)), iip3(blocks, True, ("quad",))),
         "iip3_mirror_dbm": min(iip3(blocks, parts=("mirror",)), iip3(blocks, True, ("mirror",))),
         "iip3_branch_dbm": min(iip3(blocks, parts=("branch",)), iip3(blocks, True, ("branch",))),
         "clip_dbm": clip_dbm(blocks),

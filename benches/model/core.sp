@@ -9,10 +9,14 @@ Model block: current mirror and finger node
 .param follow = 0
 .param offset = 0
 .param hold = 0
+.param cmhold = 1e12
+.param cmdc = 0
 .param rfollow = {rhalf}
 
 * core in the high range with lo2ip on, and the common-mode divider
 xbias iref vbias ifp ifn vcm vdd 0 bias
+rcmhold vcm cmh {cmhold}
+vcmhold cmh 0 dc {cmdc}
 xcore ifp ifn vcm hi lo2ip lo2in lo2qp lo2qn oip oin oqp oqn vdd 0 core
 vsup vdd 0 {vdd}
 iref vdd iref 50u
@@ -57,6 +61,8 @@ let vout = v(bbip)
 let finger_dc = i(vaip)
 print vif vout finger_dc
 set output_dc = $&vout
+let vcm_dc = v(vcm)
+set cm_dc = $&vcm_dc
 
 * Take the node and finger response to differential IF
 ac lin 300 10meg 3g
@@ -149,8 +155,12 @@ write core_out.raw output drain finger_p
 
 * Sweep the IF nodes differentially at DC, with the on output held at its
 * DC as the LO2 pairs hold it at IF
-* The sweep starts on the side that converges from a cold start.
+* Hold vcm too, because its second-order shift at DC would count twice
+* with the common-mode admittance that the model applies. The sweep starts
+* on the side that converges from a cold start.
 alterparam hold = $output_dc
+alterparam cmdc = $cm_dc
+alterparam cmhold = 1m
 alterparam rfollow = 1m
 reset
 dc idelta 0.15m -0.15m -2u

@@ -1,4 +1,4 @@
-Model block: LO1 quad conversion
+Model block: LO1 quad two-tone
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 
@@ -16,9 +16,11 @@ rsn rfn cpn 50
 csp cpp 0 20p
 csn cpn 0 20p
 
-* RF current added at the quad's sources
+* two RF tones added at the quad's sources
 irfp gdp 0 sin(0 {irf/2} 2.41g 0 0 0)
 irfn gdn 0 sin(0 {irf/2} 2.41g 0 0 180)
+irf2p gdp 0 sin(0 {irf/2} 2.43g 0 0 0)
+irf2n gdn 0 sin(0 {irf/2} 2.43g 0 0 180)
 
 * LO1 of the benches, phases overlapping high by 40 ps
 vlo1p l1p 0 pulse(0 {vdd} 0 50p 50p {t1/2-10p} {t1})

@@ -15,23 +15,23 @@ The circuit is hand-written SPICE on the PDK's sg13_lv devices, one subcircuit a
 
 ## Results
 
-Every figure of the first table comes from the `signoff run` of `make check` in `.ci/run` on a clean clone of this design (SIGNOFF OPEN), with the core extracted and the other blocks schematic. Signoff's own table calls such a figure "on the schematic", because the blocks around the core are. A range is selected by the `hi` pin (1: N = 4, 0: N = 1). Rows with samples use 30 fixed mismatch seeds at the typical corner.
+Every figure of the first table comes from the `signoff run` of `make check` in `.ci/run` on a clean clone of this design (SIGNOFF OPEN), with the core extracted and the other blocks schematic. Its source column says whether a figure comes from the transistors or from the Python model, whose parameters the model bench simulates at each corner in the same run. The datasheet (`doc/datasheet.md`) gives every row with its run, and the IP's ports, operating conditions, curves and area. Signoff's own table calls such a figure "on the schematic", because the blocks around the core are. A range is selected by the `hi` pin (1: N = 4, 0: N = 1). Rows with samples use 30 fixed mismatch seeds at the typical corner.
 
-| row | limit | worst figure | where | status |
-|---|---|---|---|---|
-| function_tt: image rejection at tt, both ranges | at least 20 dB | 80.8 dB | tt, high range | met |
-| function: image rejection at every corner, both ranges | at least 20 dB | 78.8 dB | ff_cold, high range | met |
-| gain: conversion gain, RF pins to differential I, high range | at least 16 dB | 13.1 dB (15.2 dB at tt, 15.2 dB at ss_cold, 16.4 dB at ff_cold) | ss_hot | missed, pending |
-| gain_step | 11 to 13 dB | 11.63 dB (11.66 dB at tt, 12.07 dB at ss_hot, 11.89 dB at ff_cold) | ss_cold | met |
-| offset_i: sigma of the I output offset | at most 8 mV | 2.07 mV | tt, high range | met |
-| offset_q: sigma of the Q output offset | at most 8 mV | 1.79 mV | tt, high range | met |
-| iq_gain: mean plus or minus 3 sigma | within 0.25 dB | -0.041 dB | tt, low range | met |
-| iq_phase: mean plus or minus 3 sigma | within 2 degrees | +0.177 degrees | tt, high range | met |
-| power | at most 9 mW | 5.12 mW | tt, high range | met |
-| iip3 (model) | at least -10 dBm | not measured | | pending, no model yet |
-| model_gain (model against circuit) | within 1 dB | not measured | | pending, no model yet |
-| iip3_stretch (model) | at least -6 dBm | not measured | | stretch, no model yet |
-| nf_dsb (estimate from .noise) | at most 14 dB | not measured | | stretch, no model yet |
+| row | limit | worst figure | where | source | status |
+|---|---|---|---|---|---|
+| function_tt: image rejection at tt, both ranges | at least 20 dB | 80.8 dB | tt, high range | extracted core | met |
+| function: image rejection at every corner, both ranges | at least 20 dB | 78.8 dB | ff_cold, high range | extracted core | met |
+| gain: conversion gain, RF pins to differential I, high range | at least 16 dB | 13.1 dB (15.2 dB at tt, 15.2 dB at ss_cold, 16.4 dB at ff_cold) | ss_hot | extracted core | missed, pending |
+| gain_step | 11 to 13 dB | 11.63 dB (11.66 dB at tt, 12.07 dB at ss_hot, 11.89 dB at ff_cold) | ss_cold | extracted core | met |
+| offset_i: sigma of the I output offset | at most 8 mV | 2.07 mV | tt, high range | extracted core | met |
+| offset_q: sigma of the Q output offset | at most 8 mV | 1.79 mV | tt, high range | extracted core | met |
+| iq_gain: mean plus or minus 3 sigma | within 0.25 dB | -0.041 dB | tt, low range | extracted core | met |
+| iq_phase: mean plus or minus 3 sigma | within 2 degrees | +0.177 degrees | tt, high range | extracted core | met |
+| power | at most 9 mW | 5.12 mW | tt, high range | extracted core | met |
+| iip3 (model) | at least -10 dBm | -8.7 dBm (-7.3 dBm at tt) | ff_cold | model | met |
+| model_gain (model against circuit) | within 1 dB | +0.61 dB (+0.23 to +0.41 dB elsewhere) | ss_hot | model and extracted core | met |
+| iip3_stretch (model) | at least -6 dBm | -8.7 dBm | ff_cold | model | stretch, missed |
+| nf_dsb (estimate from .noise) | at most 14 dB | 16.8 dB (15.1 dB at tt, 13.4 dB at ff_cold) | ss_hot | model | stretch, missed |
 
 The core's own configuration (`signoff/core.toml`) gives DRC 0, LVS matched, 10122 um^2 of area and the core_ac row (the finger's current over the IF current at 490 MHz, at least 8 dB): 8.07 dB at tt, 7.05 dB at ss_hot and 8.69 dB at ff_cold, so it is pending at ss_hot. Limits that are not met yet, design budgets that are missed, and every part of the specification not built yet are listed in `signoff/pending`, which `make check` prints at its end.
 
@@ -44,6 +44,8 @@ The design's main trade is gain against the two-tone IIP3. The same CI run's ton
 | ss_hot | 13.11 dB | -8.6 and -8.5 dBm | 3.3 and 3.2 | 1.60 dB | 0.452 V | 0.291 V | -0.063 V | 0.279 V |
 | ff_cold | 16.40 dB | -9.1 and -8.7 dBm | 2.6 and 3.0 | 1.65 dB | 0.452 V | 0.567 V | -0.145 V | 0.559 V |
 
+The model's IIP3 reads 1.3 to 1.7 dB above these figures at tt, ss_cold and ss_hot and within 0.4 dB at ff_cold, so its agreement within 1 dB is on the pending list. The model's terms agree with runs of their own blocks, and the interaction of the quad with the live mirror node, which the split_chain bench shows, is not in it (design review, section on the model).
+
 The IM3 split by stage, at -40 dBm per tone (lower and upper product), shows that the mirror with the quad sets the back end's IM3, and that the pair's compressive term partly cancels it in the whole chain:
 
 | stage | tt | ss_hot | run |
@@ -51,6 +53,7 @@ The IM3 split by stage, at -40 dBm per tone (lower and upper product), shows tha
 | pair alone, ideal tail | -2.5 dBm | -1.6 dBm | split_pair, schematic |
 | quad, mirror, switches and loads behind a linear transconductor of the pair's Gm | -11.3 and -10.5 dBm | -11.6 and -10.7 dBm | split_back, extracted |
 | switches and loads alone, ideal finger currents | output intercept 13.4 and 15.1 dBV | 13.1 and 14.8 dBV | split_switch, extracted |
+| quad, mirror, switches and loads behind the silent pair and a linear 10.7 mS | -8.6 and -7.4 dBm | -9.2 and -8.4 dBm | split_chain, extracted |
 | whole chain | -8.7 and -8.4 dBm (output intercept 3.9 and 5.1 dBV) | -8.6 and -8.5 dBm (2.0 and 3.0 dBV) | `make twotone`, extracted |
 
 The lower product shares its output frequency with the image of the first tone, which the extracted core rejects by 79 to 87 dB, so at -45 dBm its reading moves by up to about 1 dB and its slope reads 2.6 to 3.3. The IM3 split by stage, the crossed corners and the sizings behind this trade are in the design review and the design notes.
@@ -97,7 +100,7 @@ You need these tools on the machine:
 - `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 - ngspice 45 with the OSDI models of IHP SG13G2, and the PDK under `$PDK_ROOT/ihp-sg13g2`.
 - Magic 8.3 with the PDK's Magic set-up, which draws the core.
-- Python 3.11 or newer with its `venv` module. The Makefile makes `.venv` with numpy, spicelib and pytest when it is missing. The plot of the layout needs the `klayout` Python module, which `$PYTHON_EXE` has here.
+- Python 3.11 or newer with its `venv` module. The Makefile makes `.venv` with numpy, spicelib, pytest and matplotlib when it is missing. The plot of the layout needs the `klayout` Python module, which `$PYTHON_EXE` has here.
 
 These commands cover the work:
 
@@ -112,6 +115,8 @@ These commands cover the work:
 | `make crossed` | the tone, step and IF pole benches at eight crossed corners (`benches/crossed.toml`), into `build/crossed/` |
 | `make layout`, `make extract` | draw the core into `build/layout/core.gds`, then extract it into `build/extracted/` |
 | `make layout-png` | redraws `doc/core_layout.png` from the layout |
+
+`signoff run` also plants three faults in copies of the project and expects each to be caught: one Q load drawn a tenth of its length (caught by function_tt), the pair's sources named on the tail so that it loses its degeneration (caught by the model's iip3 row), and the fn finger's switches wired to the fp finger's outputs in the layout (caught by LVS in `signoff/core.toml`). The patches are in `tests/faults/`.
 
 `.ci/run` installs the system packages it needs, calls `make check` and prints its wall and CPU time. One tone run on the extracted core takes about 65 s on one thread, and `.ci/run` took 1148 s of wall time (about 19 minutes) and 121 minutes of CPU time on 8 cores, nearly all of it in `signoff run`.
 
@@ -129,6 +134,9 @@ The testbenches are plain ngspice decks in `benches/` that include `cells/downmi
 | split_pair | a DC sweep of the pair alone, with an ideal tail current and its drains held at the quad's DC | pair_gm_ms, pair_iip3_dbm |
 | split_back | the two-tone with a linear transconductor in place of the pair (`gmx`, `iif`), so that the quad, mirror, switches and loads are the only nonlinear parts | the two-tone figures, plus gain_src_db and the output intercepts oip3_*_dbv |
 | split_switch | the two-tone with ideal finger currents into the LO2 switches and loads | as split_back |
+| split_chain | the two-tone with the pair biased and silent and a linear transconductance (`gmx`) added at its drains, so that the pair's capacitance stays and its nonlinearity goes | as split_back |
+| sweep | the two-tone at -50 to -25 dBm per tone in 5 dB steps, high range (`make curves`) | per level: p_in_dbm, gain_src_db, tone_dbv, the IM3 levels, iip3_low_dbm and iip3_high_dbm, and the slopes |
+| model | a command bench (`benches/model_bench.py`): block runs of the pair, quad, core, LO2 pairs and loads through the corner's header and netlist, and the whole circuit's tone once | iip3_dbm (the worse of iip3_low_dbm and iip3_high_dbm), iip3_pins_dbm, the IIP3 of each term alone, clip_dbm, nf_dsb_db (an estimate), gain_db, circuit_gain_db, gain_error_db, offset and I/Q sigmas, and the block results |
 | core_ac | the core alone, with bench IF currents and one LO2 switch of each finger held on (signoff/core.toml) | mirror_gain_db, the finger's differential output current over the IF input current at 490 MHz |
 
 `benches/measure.py` reads the raw files and prints the figures. The gain is the 10 MHz amplitude of the differential I output over the 2.41 GHz amplitude of the differential voltage at the RF pins. The wanted tone is at +10 MHz of I + jQ, with Q lagging I by 90 degrees. The phase error is the phase of I minus the phase of Q minus 90 degrees, wrapped into [-180, 180). The input loss is the source's open-circuit differential amplitude at 2.41 GHz over the differential amplitude at the RF pins, in dB, so a positive value is a loss.
@@ -140,6 +148,8 @@ The two-tone bench reads an IIP3 from each third-order product. The lower produc
 A run whose wanted tone (or a two-tone source tone) is under 1 mV, or whose raw file is missing, empty, short or unreadable, prints no figure and fails. Every such message begins with the file's path.
 
 The tests in `tests/` run small ngspice decks of known signals (`tests/cases/`) through the script: a tone of known gain, phase errors of -2 and +2 degrees and the pair in the other order, an I/Q gain error in both orders, offsets, minima placed on different nodes, a known input loss and gain, switch margins set on different phases and outputs next to bumps that must not count, the step in both orders, a two-tone case behind a 40 MHz pole with its products in both orders, slopes of 3 and 2, a start-up shift of gain and output DC in both orders, and truncated, missing, empty, short and incomplete raw files. `tests/test_merge_fingers.py` merges a small extracted netlist with equal fingers in both orientations, a finger of other junctions and a tied-off dummy, and feeds it garbled lines.
+
+`tests/test_model.py` checks the model: a pair with a known cubic gives its textbook IIP3 within 0.1 dB in both products and with either sign, the pins' loss moves the IIP3 by its dB, a mirror with no roll-off adds no IM3 while one with a pole at 0.74 GHz does, the pair's and the mirror's terms combine by phase, the gain formula and the switched capacitance's (1 + j), and a missing or non-numeric block result fails with a message that names it.
 
 One case is a listed miss, marked as an expected failure: with Q lagging I by exactly 90 degrees the image is exactly zero, so irr_db is infinite and the script refuses a run that should pass. Its neighbour lags by 89.8 degrees and tests the floor itself.
 
