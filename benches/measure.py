@@ -69,19 +69,23 @@ def load(path, names):
     if not raw.get_trace_names():
         raise ValueError(f"{path}: empty or not a raw file")
 
-    # Accept NAME, v(NAME) or i(NAME) in any case
+    traces = trace_names(raw)
+    missing = [name for name in ["time"] + names if name not in traces]
+    if missing:
+        raise ValueError(f"{path}: missing vector {', '.join(missing)}")
+    waves = {name: np.real(raw.get_wave(traces[name])) for name in names}
+    return np.real(raw.get_wave(traces["time"])), waves
+
+
+def trace_names(raw):
+    """Map NAME, v(NAME) or i(NAME), in any case, to the raw file's own name."""
     traces = {}
     for trace in raw.get_trace_names():
         key = trace.lower()
         if key[:2] in ("v(", "i(") and key.endswith(")"):
             key = key[2:-1]
         traces[key] = trace
-
-    missing = [name for name in ["time"] + names if name not in traces]
-    if missing:
-        raise ValueError(f"{path}: missing vector {', '.join(missing)}")
-    waves = {name: np.real(raw.get_wave(traces[name])) for name in names}
-    return np.real(raw.get_wave(traces["time"])), waves
+    return traces
 
 
 def resample(path, time, waves):
@@ -260,6 +264,17 @@ def twotone(low, high):
     return figures
 
 
+def source_gain(path):
+    """Wanted tone of a two-tone run against the source's open-circuit amplitude, and in dBV."""
+    time, raw = load(path, TWOTONE_VECTORS)
+    grid, wave = resample(path, time, raw)
+    source = dft(grid, wave["src_p"] - wave["src_n"], F_RF)
+    i = wave["bb_ip"] - wave["bb_in"]
+    q = wave["bb_qp"] - wave["bb_qn"]
+    tone = abs(complex_baseband(grid, i, q, F_BB))
+    return db(tone / abs(source)), db(tone)
+
+
 def gain_and_dc(path):
     gain, wave = i_gain(path, STARTUP_VECTORS)
     out_dc = np.mean((wave["bb_ip"] + wave["bb_in"] + wave["bb_qp"] + wave["bb_qn"]) / 4)
@@ -276,6 +291,20 @@ def startup(from_op, from_ramp):
 def report(figures):
     for name, value in figures.items():
         print(f"{name} = {float(value):.6f}")
+
+
+def measure_and_report(tag, paths, bench):
+    """Print the figures of bench(*paths), or fail with a message that names the file."""
+    print(f"{tag}: {' '.join(paths)}", file=sys.stderr)
+    try:
+        with np.errstate(all="ignore"):
+            figures = finite(" and ".join(paths), bench(*paths))
+    except ValueError as error:
+        print(f"{tag}: {error}", file=sys.stderr)
+        return 1
+
+    report(figures)
+    return 0
 
 
 BENCHES = {"tone": (tone, ["tone.raw"]), "step": (step, ["step_high.raw", "step_low.raw"]),
@@ -298,17 +327,7 @@ def main(args):
         return 2
 
     # Measure, then print only when every figure is a number
-    print(f"measure: {args[0]} {' '.join(paths)}", file=sys.stderr)
-    try:
-        with np.errstate(all="ignore"):
-            figures = bench(*paths)
-        finite(" and ".join(paths), figures)
-    except ValueError as error:
-        print(f"measure: {error}", file=sys.stderr)
-        return 1
-
-    report(figures)
-    return 0
+    return measure_and_report("measure", paths, bench)
 
 
 if __name__ == "__main__":

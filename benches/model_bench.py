@@ -134,12 +134,7 @@ def read(folder, name, vectors):
     if not os.path.isfile(path):
         raise BenchError(f"{path}: no such file")
     raw = RawRead(path, traces_to_read="*", verbose=False)
-    traces = {}
-    for trace in raw.get_trace_names():
-        key = trace.lower()
-        if key[:2] in ("v(", "i(") and key.endswith(")"):
-            key = key[2:-1]
-        traces[key] = trace
+    traces = measure.trace_names(raw)
     scale = raw.get_trace_names()[0]
     missing = [vector for vector in vectors if vector not in traces]
     if missing:

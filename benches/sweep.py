@@ -4,8 +4,6 @@
 import os
 import sys
 
-import numpy as np
-
 import measure
 
 # Levels of benches/sweep.sp, in dB below 1 mW per tone
@@ -18,20 +16,13 @@ Without files, it reads sweep_50.raw to sweep_25.raw from $SIGNOFF_DIR."""
 def level(path):
     figures = measure.twotone_level(path)
 
-    # Wanted tone against the source's open-circuit amplitude
-    # The twotone vectors hold no RF pin, so the gain is referred to the
-    # source and includes the input loss.
-    time, raw = measure.load(path, measure.TWOTONE_VECTORS)
-    grid, wave = measure.resample(path, time, raw)
-    source = measure.dft(grid, wave["src_p"] - wave["src_n"], measure.F_RF)
-    i = wave["bb_ip"] - wave["bb_in"]
-    q = wave["bb_qp"] - wave["bb_qn"]
-    tone = abs(measure.complex_baseband(grid, i, q, measure.F_BB))
-
+    # Refer the wanted tone to the source, because the two-tone vectors hold
+    # no RF pin, so the gain includes the input loss
+    gain, tone = measure.source_gain(path)
     return measure.finite(path, {
         "p_in_dbm": figures["p_in_dbm"],
-        "gain_src_db": measure.db(tone / abs(source)),
-        "tone_dbv": measure.db(tone),
+        "gain_src_db": gain,
+        "tone_dbv": tone,
         "im3_low_dbv": figures["im3_low_dbv"],
         "im3_high_dbv": figures["im3_high_dbv"],
         "iip3_low_dbm": figures["iip3_low_dbm"],
@@ -39,7 +30,7 @@ def level(path):
     })
 
 
-def sweep(paths):
+def sweep(*paths):
     # Measure every level, weakest first
     levels = []
     for path in paths:
@@ -78,15 +69,7 @@ def main(args):
         return 2
 
     # Measure, then print only when every figure is a number
-    try:
-        with np.errstate(all="ignore"):
-            figures = measure.finite(" and ".join(paths), sweep(paths))
-    except ValueError as error:
-        print(f"sweep: {error}", file=sys.stderr)
-        return 1
-
-    measure.report(figures)
-    return 0
+    return measure.measure_and_report("sweep", paths, sweep)
 
 
 if __name__ == "__main__":
