@@ -60,9 +60,12 @@ signoff: $(VENV)/ready extract
 
 check: test signoff
 
-# Run the two-tone at -45 and -40 dBm per tone, high range, every corner
+# Run the two-tone at -45 and -40 dBm per tone, high range, every corner,
+# and the model bench beside it
 twotone: $(VENV)/ready extract
 	signoff sim signoff/downmix.toml twotone --corner $(CORNERS) -j $(JOBS) --out build/twotone
+	signoff sim signoff/downmix.toml model --corner $(CORNERS) -j $(JOBS) --out build/twotone-model
+	$(PYTHON) benches/compare_twotone.py build/twotone/spec build/twotone-model/spec
 
 # Run the two-tone sweep and the step bench, then plot them into doc/
 curves: $(VENV)/ready extract

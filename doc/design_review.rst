@@ -146,7 +146,7 @@ These figures come from the extracted core in the ``signoff run`` of ``make chec
      - step_db 11.66 dB (tt), 11.63 dB (ss_cold), 12.07 dB (ss_hot), 11.89 dB (ff_cold).
    * - 4, 12, 15
      - The model bench's IIP3 with the mirror's and the output branch's terms, and its clip level, at every corner
-     - iip3_dbm -7.3 dBm (tt), -7.4 dBm (ss_cold), -7.3 dBm (ss_hot), -8.7 dBm (ff_cold), with the mirror's term alone at -4.1 to -5.1 dBm and the output branch's at -5.4 to +1.2 dBm. The clip is the diode's DC at every corner, -19.7, -21.0, -19.0 and -20.1 dBm, ahead of the pair's own limit and the outputs' headroom. The model's agreement with the transistors is in its own section below.
+     - iip3_dbm -7.3 dBm (tt), -7.4 dBm (ss_cold), -7.3 dBm (ss_hot), -8.7 dBm (ff_cold), with the mirror's term alone at -4.1 to -5.1 dBm and the output branch's at -5.4 to +1.2 dBm. The clip is the diode's DC at every corner, -19.7, -21.0, -19.0 and -20.1 dBm, ahead of the pair's own limit and the outputs' headroom. The model runs the high range only, so the low range's clip, where the pair's limit comes first, is not printed. The model's agreement with the transistors is in its own section below.
    * - 14
      - power at tt
      - 5.12 mW in both ranges (limit 9 mW).
@@ -256,7 +256,7 @@ The lower product at -10 MHz of I + jQ shares its frequency with the image of th
 The model against the transistors
 ---------------------------------
 
-The model bench (``benches/model_bench.py``, in every ``signoff run`` of ``make check``) simulates the blocks at each corner through the corner's header and netlist, with the core extracted, and runs the whole circuit's tone once. ``model/mixer.py`` turns the block results into figures. Its IIP3 adds as complex Volterra kernels the pair's gm3 from a DC sweep with an ideal tail, the quad's own IM3 from a two-tone into held IF nodes, the mirror node's nonlinear current and charge against its measured admittance, and the output branch, whose handed charge follows the on output through a cubic. The transistor column is ``make twotone`` on the extracted core at -40 dBm per tone, lower product then upper.
+The model bench (``benches/model_bench.py``, in every ``signoff run`` of ``make check``) simulates the blocks at each corner through the corner's header and netlist, with the core extracted, and runs the whole circuit's tone once. ``model/mixer.py`` turns the block results into figures. Its IIP3 adds as complex Volterra kernels the pair's gm3 from a DC sweep with an ideal tail, the quad's own IM3 from a two-tone into held IF nodes, the mirror node's nonlinear current and charge against its measured admittance, and the output branch, whose handed charge follows the on output through a cubic. The transistor column is ``make twotone`` on the extracted core at -40 dBm per tone, lower product then upper, and the same target prints the model's figures beside it.
 
 .. list-table::
    :header-rows: 1
@@ -271,25 +271,25 @@ The model bench (``benches/model_bench.py``, in every ``signoff run`` of ``make 
    * - tt
      - -8.7 and -8.4 dBm
      - -7.3 and -6.7 dBm
-     - +1.4 and +1.7 dB
+     - +1.40 and +1.66 dB
      - 15.59 and 15.18 dB
      - +0.41 dB
    * - ss_cold
      - -8.7 and -8.4 dBm
      - -7.4 and -6.9 dBm
-     - +1.3 and +1.5 dB
+     - +1.27 and +1.47 dB
      - 15.53 and 15.16 dB
      - +0.37 dB
    * - ss_hot
      - -8.6 and -8.5 dBm
      - -7.3 and -7.0 dBm
-     - +1.3 and +1.5 dB
+     - +1.29 and +1.45 dB
      - 13.72 and 13.11 dB
      - +0.61 dB
    * - ff_cold
      - -9.1 and -8.7 dBm
      - -8.7 and -8.5 dBm
-     - +0.4 and +0.2 dB
+     - +0.45 and +0.17 dB
      - 16.63 and 16.40 dB
      - +0.23 dB
 

@@ -1,5 +1,6 @@
 # Datasheet plots
-# Draws doc/twotone_sweep.png and doc/gain_corners.png from the sweep (tt) and step (four corners) runs of make curves
+# Generates doc/twotone_sweep.png and doc/gain_corners.png from the sweep
+# (tt) and step (four corners) runs of make curves
 
 import csv
 import re
@@ -75,7 +76,8 @@ def read_sweep():
     # pole, so the product is shifted by the same amount to meet the 1:1 line
     # of the wanted tone at that IIP3.
     def referred(level):
-        return figures[f"tone_dbv_{level}"] - 2 * (figures[f"iip3_high_dbm_{level}"] - figures[f"p_in_dbm_{level}"])
+        margin = figures[f"iip3_high_dbm_{level}"] - figures[f"p_in_dbm_{level}"]
+        return figures[f"tone_dbv_{level}"] - 2 * margin
 
     return {
         "p_in": [figures[f"p_in_dbm_{level}"] for level in levels],

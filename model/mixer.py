@@ -33,6 +33,8 @@ class Pair:
 
     transfer is the pins' voltage over the source's open-circuit voltage at
     2.41 GHz, so a figure at the pins moves to the source by -20 log |transfer|.
+    noise_source and noise_added are the output current's noise density in
+    A^2/Hz from the source at 290 K and from the pair and its bias.
     """
     gm: float
     gm3: float
@@ -53,7 +55,8 @@ class Mirror:
     admittance per side at freq under differential and common-mode drive,
     and response is the finger's differential current over the IF
     differential current. clip is the diode's DC, which a side's IF current
-    must not exceed.
+    must not exceed, and noise the finger's differential noise current
+    density at f_IF in A^2/Hz.
     """
     freq: np.ndarray
     y_diff: np.ndarray
@@ -95,7 +98,11 @@ class Switches:
 
 @dataclass
 class Load:
-    """Baseband load resistor per output, its differential noise current, and its relative sigma."""
+    """Baseband load per output, with the output DC.
+
+    noise is the two I loads' noise current density in A^2/Hz, and sigma a
+    load's relative sigma over mismatch.
+    """
     resistance: float
     noise: float
     sigma: float

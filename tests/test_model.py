@@ -33,8 +33,8 @@ def mirror(capacitance=0.0, p2=4e-3, p3=1e-3):
 def blocks(pair_block=None, mirror_block=None):
     return mixer.Blocks(
         pair=pair_block or pair(), mirror=mirror_block or mirror(),
-        switches=mixer.Switches(quad=2 / np.pi, quad_im3=(0j, 0j), lo2=np.sqrt(2) / np.pi, switched=0.0, c_x=0.0,
-                                bend=0.0, headroom=0.4),
+        switches=mixer.Switches(quad=2 / np.pi, quad_im3=(0j, 0j), lo2=np.sqrt(2) / np.pi,
+                                switched=0.0, c_x=0.0, bend=0.0, headroom=0.4),
         load=mixer.Load(resistance=1.1e3, noise=1e-23, sigma=2e-3, out_dc=0.45),
         temperature=27.0)
 

@@ -44,7 +44,7 @@ The design's main trade is gain against the two-tone IIP3. The same CI run's ton
 | ss_hot | 13.11 dB | -8.6 and -8.5 dBm | 3.3 and 3.2 | 1.60 dB | 0.452 V | 0.291 V | -0.063 V | 0.279 V |
 | ff_cold | 16.40 dB | -9.1 and -8.7 dBm | 2.6 and 3.0 | 1.65 dB | 0.452 V | 0.567 V | -0.145 V | 0.559 V |
 
-The model's IIP3 reads 1.3 to 1.7 dB above these figures at tt, ss_cold and ss_hot and within 0.4 dB at ff_cold, so its agreement within 1 dB is on the pending list. The model's terms agree with runs of their own blocks, and the interaction of the quad with the live mirror node, which the split_chain bench shows, is not in it (design review, section on the model).
+The model's IIP3 reads 1.3 to 1.7 dB above these figures at tt, ss_cold and ss_hot and within 0.5 dB at ff_cold, so its agreement within 1 dB is on the pending list. The model's terms agree with runs of their own blocks, and the interaction of the quad with the live mirror node, which the split_chain bench shows, is not in it (design review, section on the model).
 
 The IM3 split by stage, at -40 dBm per tone (lower and upper product), shows that the mirror with the quad sets the back end's IM3, and that the pair's compressive term partly cancels it in the whole chain:
 
@@ -108,7 +108,7 @@ These commands cover the work:
 |---|---|
 | `make` | draws and extracts the core, then simulates the tone bench in both ranges, the step bench and the IF pole bench in both ranges at the typical corner, without mismatch, and prints the figures. It takes about 5 minutes on 8 cores, and it ends with make's exit status 2 while one of their rows is missed, as the gain row is now. Results land in `build/sim/`. |
 | `make check` | runs the tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` at its end, also when a run fails (it then still fails). Results land in `build/signoff/NAME/` (report.json, spec/table.md and every run's deck and log). |
-| `make twotone` | the two-tone at -45 and -40 dBm per tone, high range, at the four corners, into `build/twotone/` |
+| `make twotone` | the two-tone at -45 and -40 dBm per tone, high range, at the four corners, into `build/twotone/`, then the model bench at the same corners, and a table of the model's IIP3 beside the transistors' |
 | `make curves` | the two-tone from -50 to -25 dBm per tone, high range, at tt, and the step bench at the four corners, into `build/curves/`, then redraws `doc/twotone_sweep.png` and `doc/gain_corners.png` |
 | `make mismatch` | the 30-seed tone bench in both ranges at the four corners, into `build/mismatch/` |
 | `make startup` | ramps the supply from 0 in 1 us at the four corners and compares the output DC and gain with a run from the operating point, into `build/startup/` (about 20 minutes a run) |

@@ -90,7 +90,7 @@ The plot is `make curves` at tt on the extracted core. The lower product at -50 
 | pins' loss against the source's open-circuit amplitude | 1.60 dB at tt, 1.60 to 1.65 dB over the corners | tone bench, extracted core |
 | supply current | 4.27 mA at 1.2 V (5.12 mW), high range | tone bench at tt, extracted core |
 | output DC | 0.417 to 0.457 V over the corners | tone bench, extracted core |
-| IF pole, high range | 0.74 GHz at tt, 0.66 GHz at ss_hot | ifpole bench, extracted core |
+| IF pole, high range | 0.74 GHz at tt, 0.66 GHz at ss_hot | ifpole bench (`signoff sim signoff/downmix.toml ifpole --at hi=1,0`), extracted core |
 | core area | 10122 um^2 | drawn core, `signoff run signoff/core.toml` |
 
 The LNA that drives the pins sees the gate capacitance above with 10 kohm of bias resistance in parallel.
