@@ -2,8 +2,9 @@
 # Two-tone against the model
 
 import os
-import re
 import sys
+
+import measure
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 AGREEMENT_DB = 1.0
@@ -12,20 +13,14 @@ AGREEMENT_DB = 1.0
 TWOTONE = {"lower": "iip3_low_dbm_high", "upper": "iip3_high_dbm_high"}
 MODEL = {"lower": "iip3_low_dbm", "upper": "iip3_high_dbm"}
 
-PRINTED = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
-
 USAGE = "usage: compare_twotone.py TWOTONE_SPEC_DIR MODEL_SPEC_DIR"
 
 
 def figures(path, names):
     if not os.path.isfile(path):
         raise ValueError(f"{path}: no such file")
-    values = {}
     with open(path, errors="replace") as file:
-        for line in file:
-            match = PRINTED.match(line)
-            if match:
-                values[match.group(1)] = float(match.group(2))
+        values = measure.printed(file.read())
     missing = [name for name in names if name not in values]
     if missing:
         raise ValueError(f"{path}: not printed: {', '.join(missing)}")

@@ -2,6 +2,7 @@
 # Mixer bench figures
 
 import os
+import re
 import sys
 
 import numpy as np
@@ -286,6 +287,20 @@ def startup(from_op, from_ramp):
     gain_ramp, dc_ramp = gain_and_dc(from_ramp)
     return {"gain_op_db": gain_op, "gain_ramp_db": gain_ramp, "gain_shift_db": gain_ramp - gain_op,
             "out_dc_op_v": dc_op, "out_dc_ramp_v": dc_ramp, "out_dc_shift_mv": (dc_ramp - dc_op) * 1e3}
+
+
+# A figure as another script prints it, NAME = NUMBER
+PRINTED = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def printed(text):
+    """The figures printed in a log, by name."""
+    values = {}
+    for line in text.splitlines():
+        match = PRINTED.match(line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
 
 
 def report(figures):

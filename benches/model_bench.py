@@ -43,9 +43,6 @@ COMPRESSION = 10 ** (-1 / 20)
 # Mismatch samples of the loads
 SAMPLES = 30
 
-# Print a value as NAME = NUMBER
-PRINTED = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
-
 
 class BenchError(RuntimeError):
     pass
@@ -112,11 +109,7 @@ def finish(name, job, expected):
     for line in (printed + "\n" + messages).splitlines():
         if re.match(r"^\s*(error|fatal)", line, re.IGNORECASE) or "aborted" in line.lower():
             raise BenchError(f"{name}: {line.strip()} (see {path}.log and .err)")
-    values = {}
-    for line in printed.splitlines():
-        match = PRINTED.match(line)
-        if match:
-            values[match.group(1)] = float(match.group(2))
+    values = measure.printed(printed)
     missing = [key for key in expected if key not in values]
     if missing:
         raise BenchError(f"{name}: not printed: {', '.join(missing)} (see {path}.log)")
