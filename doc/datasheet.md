@@ -43,7 +43,7 @@ With this order the wanted tone at 2.41 GHz appears at +10 MHz of I + jQ, with Q
 
 ## Performance
 
-Transistor figures come from the `signoff run` of `make check` in `.ci/run` on a clean clone (SIGNOFF OPEN), with the core extracted and the other blocks schematic. Model figures come from the model bench in the same run, which simulates the blocks at each corner and runs the whole circuit once. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C). Rows with mismatch use 30 fixed seeds at tt.
+Transistor figures come from the `signoff run` of `make check` in `.ci/run` on a clean clone of commit c075921 (SIGNOFF OPEN), with the core extracted and the other blocks schematic. Model figures come from the model bench in the same run, which simulates the blocks at each corner and runs the whole circuit once. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C). Rows with mismatch use 30 fixed seeds at tt.
 
 | row | limit | worst figure | corner | source | run | status |
 |---|---|---|---|---|---|---|
@@ -61,7 +61,7 @@ Transistor figures come from the `signoff run` of `make check` in `.ci/run` on a
 | iip3_stretch | at least -6 dBm | -8.7 dBm | ff_cold | model | model bench in `make check` | missed (stretch) |
 | nf_dsb, an estimate from .noise | at most 14 dB | 16.8 dB | ss_hot | model | model bench in `make check` | missed (stretch) |
 
-The gain at the other corners is 15.2 dB (tt), 15.2 dB (ss_cold) and 16.4 dB (ff_cold). The low range gives 3.5, 3.5, 1.0 and 4.5 dB at the same corners (`make curves`, step bench, extracted core).
+The gain at the other corners is 15.2 dB (tt), 15.2 dB (ss_cold) and 16.4 dB (ff_cold). The low range gives 3.5 dB (tt), 3.5 dB (ss_cold), 1.0 dB (ss_hot) and 4.5 dB (ff_cold) (`make curves`, step bench, extracted core).
 
 ![Gain in both ranges over the corners](gain_corners.png)
 
