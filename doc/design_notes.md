@@ -124,7 +124,7 @@ The model's mirror term comes from a differential DC sweep of the IF nodes. Four
 
 The last one is shipped, because each of its terms was checked against a run of its own block. With vcm free, the sweep's second-order shift of vcm at DC moved the bypass units' current, and the model then applied the common-mode admittance on top, which counted that path twice. Held, the mirror's kernel agrees with a transient of the core alone (IF current tones into the IF nodes, LO1 and LO2 held, outputs held) within 0.2 dB of IIP3 on the lower product and 1.3 dB on the upper. With the LO2 pairs switching into the real loads and IF current tones at the IF nodes, the model's mirror and output-branch terms give the output IM3 within 0.3 dB of the transient at tt.
 
-What is still missing lies ahead of the IF nodes. The split_chain bench keeps the pair biased and silent, adds a linear transconductance at its drains, and runs the whole chain. At tt it gives 13.5 dB of gain from the source against the model's 15.6 dB with the same transconductance, so the quad delivers about 2 dB less IF current in the running chain than into held IF nodes, and its IIP3 (-8.6 and -7.4 dBm) is within 0.6 dB of the model's only because the two errors offset. In the whole circuit the pair's drain current is 9.75 mS per pin volt at tt (a probe added to a scratch copy of the tone run), under the DC sweep's 10.7 mS. The quad commutating into the live mirror node is the interaction that the model does not hold, and the agreement row stays on the pending list.
+What is still missing lies ahead of the IF nodes. The split_chain bench keeps the pair biased and silent, adds a linear transconductance at its drains, and runs the whole chain. At tt it gives 13.5 dB of gain from the source against the model's 15.6 dB with the same transconductance, so the quad delivers about 2 dB less IF current in the running chain than into held IF nodes, and its IIP3 (-8.6 and -7.4 dBm) is within 0.6 dB of the model's only because the two errors offset. In the whole circuit the pair's drain current is 9.75 mS per pin volt at tt (a probe added to a scratch copy of the tone run), under the DC sweep's 10.7 mS. The quad commutating into the live mirror node is the interaction that the model does not hold, and the agreement row stays on the pending list. The candidates, not separated here, are the quad's outputs away from IF (its upper sideband at f_RF + f_LO1, and the ripple of the pair's DC at twice f_LO1 in common mode), which reach the mirror node and which the model's kernel, fed with IF tones alone, does not see.
 
 ## A planted fault at a tenth of the degeneration was not caught
 
