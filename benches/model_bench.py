@@ -18,8 +18,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = os.path.join(ROOT, "benches", "model")
 OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 
-# IF node guess for the first transconductor run, below vdd
+# IF node guess for the first transconductor run, below vdd, and the
+# outputs' DC at which the loads are read, because rppd barely depends on it
 IF_DROP = 0.55
+OUTPUT_DC = 0.45
 
 # Small-signal drive of the LO2 runs, and each tone of the quad's two-tone,
 # about what the pair gives at -40 dBm per tone
@@ -331,10 +333,9 @@ def main():
 
     # Simulate the blocks
     pair = pair_block(folder, vdd, temperature)
-    resistance, _ = load_block(folder, vdd, vdd / 2)
+    resistance, load_noise = load_block(folder, vdd, OUTPUT_DC)
     rhalf = 1 / (1 / resistance + 1 / mixer.R_BENCH) / 2
     mirror, core = mirror_block(folder, vdd, pair.current, rhalf)
-    resistance, load_noise = load_block(folder, vdd, core["vout"])
     quad, quad_im3 = quad_block(folder, vdd, core["vif"])
     lo2, handed = lo2_block(folder, vdd, pair.current, core["vout"],
                             mirror.at(mirror.response, mixer.F_IF), resistance)

@@ -113,7 +113,7 @@ The first model took C_X as the finger drain's small-signal capacitance with one
 
 ## The mirror's IIP3 moved with how the DC sweep was held
 
-The model's mirror term comes from a differential DC sweep of the IF nodes. Four versions of it were run at the four corners against `make twotone` (transistors, extracted core, -8.4 to -9.1 dBm):
+The model's mirror term comes from a differential DC sweep of the IF nodes. Four versions of it were run with `signoff sim signoff/downmix.toml model` at the four corners (extracted core, output in scratch folders) against `make twotone` (transistors, extracted core, -8.4 to -9.1 dBm):
 
 | sweep | model IIP3, lower and upper, tt / ss_cold / ss_hot / ff_cold | against the two-tone |
 |---|---|---|
