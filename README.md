@@ -118,7 +118,7 @@ These commands cover the work:
 
 `signoff run` also plants three faults in copies of the project and expects each to be caught: one Q load drawn a tenth of its length (caught by function_tt), the pair's sources named on the tail so that it loses its degeneration (caught by the model's iip3 row), and the fn finger's switches wired to the fp finger's outputs in the layout (caught by LVS in `signoff/core.toml`). The patches are in `tests/faults/`.
 
-`.ci/run` installs the system packages it needs, calls `make check` and prints its wall and CPU time. One tone run on the extracted core takes about 65 s on one thread, and one model bench run about 2 minutes of CPU time. `.ci/run` on a clean clone took 737 s of wall time (about 12 minutes) and 85 minutes of CPU time on 8 cores (commit c075921), nearly all of it in `signoff run`.
+`.ci/run` installs the system packages it needs, calls `make check` and prints its wall and CPU time. One tone run on the extracted core takes about 65 s on one thread, and one model bench run about 2 minutes of CPU time. `.ci/run` on a clean clone took 677 s of wall time (about 11 minutes) and 80 minutes of CPU time on 8 cores (commit 74a74b0), nearly all of it in `signoff run`.
 
 ## Testbenches
 
