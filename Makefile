@@ -1,5 +1,7 @@
 # Downconversion mixer
 
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PYTHON_BOOT ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
@@ -20,13 +22,17 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/pip install --quiet --no-cache-dir -r requirements.txt
 	touch $@
 
-# Simulate the typical corner in both ranges, without mismatch
-# Every bench runs even when a row is missed, and the exit code says whether any was.
+# Simulate the typical corner, without mismatch
+# Every bench runs even when a row is missed, each row in the ranges it is
+# defined for, and the exit code says whether any was missed.
 sim: $(VENV)/ready extract
-	@status=0; \
-	signoff sim signoff/downmix.toml tone --corner tt --samples 0 --at hi=1,0 -j $(JOBS) --out build/sim/tone || status=$$?; \
-	signoff sim signoff/downmix.toml step --corner tt --out build/sim/step || status=$$?; \
-	signoff sim signoff/downmix.toml ifpole --corner tt --at hi=1,0 --out build/sim/ifpole || status=$$?; \
+	@mkdir -p build/sim; status=0; \
+	signoff sim signoff/downmix.toml tone --corner tt --samples 0 -j $(JOBS) --out build/sim/tone 2>&1 | tee build/sim/tone.log || status=$$?; \
+	signoff sim signoff/downmix.toml twotone --corner tt --out build/sim/twotone 2>&1 | tee build/sim/twotone.log || status=$$?; \
+	signoff sim signoff/downmix.toml step --corner tt --out build/sim/step 2>&1 | tee build/sim/step.log || status=$$?; \
+	signoff sim signoff/downmix.toml ifpole --corner tt --at hi=1,0 --out build/sim/ifpole 2>&1 | tee build/sim/ifpole.log || status=$$?; \
+	missed=$$(cat build/sim/*.log | grep -c '^row .*, missed') || true; \
+	echo "make: $$missed rows missed at tt (build/sim/*.log); every open item is listed in signoff/pending"; \
 	exit $$status
 
 # Draw the core
@@ -63,7 +69,7 @@ check: test signoff
 # Run the two-tone at -45 and -40 dBm per tone, high range, every corner,
 # and the model bench beside it
 twotone: $(VENV)/ready extract
-	signoff sim signoff/downmix.toml twotone --corner $(CORNERS) -j $(JOBS) --out build/twotone
+	signoff sim signoff/downmix.toml twotone_slope --corner $(CORNERS) -j $(JOBS) --out build/twotone
 	signoff sim signoff/downmix.toml model --corner $(CORNERS) -j $(JOBS) --out build/twotone-model
 	$(PYTHON) benches/compare_twotone.py build/twotone/spec build/twotone-model/spec
 

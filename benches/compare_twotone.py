@@ -38,7 +38,7 @@ def main(args):
     try:
         for corner in CORNERS:
             print(f"compare_twotone: {corner}", file=sys.stderr)
-            transistors = figures(os.path.join(twotone_dir, "twotone", corner, "post.log"),
+            transistors = figures(os.path.join(twotone_dir, "twotone_slope", corner, "post.log"),
                                   TWOTONE.values())
             model = figures(os.path.join(model_dir, "model", corner, "command.log"), MODEL.values())
             rows.append((corner, transistors, model))

@@ -45,7 +45,8 @@ TWOTONE_VECTORS = ["src_p", "src_n", "bb_ip", "bb_in", "bb_qp", "bb_qn"]
 
 USAGE = """usage: measure.py tone [RAWFILE]
        measure.py step [RAW_HIGH RAW_LOW]
-       measure.py twotone [RAW_LOW RAW_HIGH]
+       measure.py twotone [RAWFILE]
+       measure.py twotone_slope [RAW_LOW RAW_HIGH]
        measure.py startup [RAW_OP RAW_RAMP]
 Without files, each reads its bench's raw files from $SIGNOFF_DIR."""
 
@@ -250,7 +251,14 @@ def twotone_level(path):
     })
 
 
-def twotone(low, high):
+def twotone(path):
+    """IIP3 of both products at one level, and the worse of the two."""
+    figures = twotone_level(path)
+    figures["iip3_dbm"] = min(figures["iip3_low_dbm"], figures["iip3_high_dbm"])
+    return figures
+
+
+def twotone_slope(low, high):
     weak = twotone_level(low)
     strong = twotone_level(high)
     step_db = strong["p_in_dbm"] - weak["p_in_dbm"]
@@ -323,7 +331,8 @@ def measure_and_report(tag, paths, bench):
 
 
 BENCHES = {"tone": (tone, ["tone.raw"]), "step": (step, ["step_high.raw", "step_low.raw"]),
-           "twotone": (twotone, ["twotone_low.raw", "twotone_high.raw"]),
+           "twotone": (twotone, ["twotone.raw"]),
+           "twotone_slope": (twotone_slope, ["twotone_low.raw", "twotone_high.raw"]),
            "startup": (startup, ["startup_op.raw", "startup_ramp.raw"])}
 
 

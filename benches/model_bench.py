@@ -18,10 +18,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECKS = os.path.join(ROOT, "benches", "model")
 OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 
-# IF node guess for the first transconductor run, below vdd, and the
-# outputs' DC at which the loads are read, because rppd barely depends on it
+# IF node guess for the first transconductor run, below vdd
 IF_DROP = 0.55
-OUTPUT_DC = 0.45
 
 # Small-signal drive of the LO2 runs, and each tone of the quad's two-tone,
 # about what the pair gives at -40 dBm per tone
@@ -168,10 +166,11 @@ def pair_block(folder, vdd, temperature):
         noise_added=values["noise_total"] - source_now * gain_squared)
 
 
-def mirror_block(folder, vdd, current, rhalf):
+def mirror_block(folder, vdd, current, rhalf, out_dc):
     """Mirror: DC sweep, AC response, finger drain capacitance and noise."""
     points = [f"node_{kind}{index}" for index in range(CHARGE_POINTS) for kind in "vc"]
-    values = simulate(folder, "core.sp", {"vdd": vdd, "iif": current, "rhalf": rhalf},
+    values = simulate(folder, "core.sp", {"vdd": vdd, "iif": current, "rhalf": rhalf,
+                                          "vtarget": out_dc},
                       ["vif", "vout", "finger_dc", "c_x", "follow_k", "noise_finger"] + points)
 
     # Fit the node and the finger against the node voltage, with current
@@ -265,43 +264,61 @@ def lo2_block(folder, vdd, current, vout, response, resistance):
     return held / (abs(response) * IF_CURRENT), x / (2 * mixer.F_LO2)
 
 
+def output_dc(folder, vdd, current):
+    return simulate(folder, "outdc.sp", {"vdd": vdd, "iif": current}, ["out_dc"])["out_dc"]
+
+
 def load_block(folder, vdd, vout):
+    """Loads at the output DC: small-signal resistance, noise, sink gate and current."""
     values = simulate(folder, "load.sp", {"vdd": vdd, "vout": vout},
-                      ["resistance", "noise_voltage"])
-    return values["resistance"], values["noise_voltage"] / values["resistance"] ** 2
+                      ["resistance", "noise_voltage", "load_current", "sink_gate"])
+    values["noise"] = values["noise_voltage"] / values["resistance"] ** 2
+    return values
 
 
-def load_mismatch(folder, vout):
-    """Sigma of one load resistor over SAMPLES instances, each its own mismatch draw."""
+def load_mismatch(folder, vout, sink_gate):
+    """Sigmas of the loads over SAMPLES instances, each its own mismatch draw.
+
+    The first operating point has the sinks off, for the rsil's relative
+    sigma, and the second has them on at the bias's gate voltage, for the
+    sigma of the current that a whole load takes at the output DC.
+    """
     header_path = os.path.join(folder, "header_mismatch.spice")
     with open(os.environ["SIGNOFF_HEADER"]) as file:
         header = file.read()
-    header = re.sub(r"(cornerRES\.lib\s+res_\w+)", r"\1_mismatch", header)
-    if "_mismatch" not in header:
-        raise BenchError("no resistor corner in the header to draw mismatch from")
+    header, resistors = re.subn(r"(cornerRES\.lib\s+res_\w+)", r"\1_mismatch", header)
+    header, transistors = re.subn(r"(cornerMOSlv\.lib\s+mos_\w+)", r"\1_mismatch", header)
+    if not (resistors and transistors):
+        raise BenchError("no resistor or MOS corner in the header to draw mismatch from")
     with open(header_path, "w") as file:
         file.write(header)
 
     # One load instance a sample, every output held at the output DC
     lines = ["Model block: load mismatch", f".include {header_path}",
-             f".include {os.environ['SIGNOFF_NETLIST']}"]
+             f".include {os.environ['SIGNOFF_NETLIST']}", "vgate gate 0 0"]
     probes = []
     for sample in range(SAMPLES):
         nodes = [f"s{sample}{output}" for output in ("ip", "in", "qp", "qn")]
-        lines.append(f"xload{sample} {' '.join(nodes)} 0 load")
+        lines.append(f"xload{sample} {' '.join(nodes)} gate 0 load")
         for node in nodes:
             lines.append(f"v{node} {node} 0 {vout:.6g}")
             probes.append(f"v{node}")
     lines += [".control", "set num_threads=1", "op"]
     lines += [f"let r_{probe} = {vout:.6g} / i({probe})" for probe in probes]
     lines += [f"print r_{probe}" for probe in probes]
+    lines += [f"alter vgate dc = {sink_gate:.6g}", "op"]
+    lines += [f"let i_{probe} = -i({probe})" for probe in probes]
+    lines += [f"print i_{probe}" for probe in probes]
     lines += [".endc", ".end", ""]
     log("run load_mismatch.sp")
     values = finish("load_mismatch.sp",
                     start(folder, "load_mismatch.sp", "\n".join(lines)),
-                    [f"r_{probe}" for probe in probes])
+                    [f"{kind}_{probe}" for probe in probes for kind in "ri"])
     resistances = np.abs(np.array([values[f"r_{probe}"] for probe in probes]))
-    return np.std(resistances / np.mean(resistances), ddof=1)
+    currents = np.array([values[f"i_{probe}"] for probe in probes])
+    if not np.all(currents > 0):
+        raise BenchError("load_mismatch.sp: a load takes no current at the output DC")
+    return np.std(resistances / np.mean(resistances), ddof=1), np.std(currents, ddof=1)
 
 
 def tone_deck(vdd):
@@ -331,20 +348,23 @@ def main():
     log("run tone.sp, the whole circuit")
     tone_job = start(folder, "tone.sp", tone_deck(vdd))
 
-    # Simulate the blocks
+    # Simulate the blocks, with the loads read at the mixer's output DC
     pair = pair_block(folder, vdd, temperature)
-    resistance, load_noise = load_block(folder, vdd, OUTPUT_DC)
+    out_dc = output_dc(folder, vdd, pair.current)
+    load = load_block(folder, vdd, out_dc)
+    resistance = load["resistance"]
     rhalf = 1 / (1 / resistance + 1 / mixer.R_BENCH) / 2
-    mirror, core = mirror_block(folder, vdd, pair.current, rhalf)
+    mirror, core = mirror_block(folder, vdd, pair.current, rhalf, out_dc)
     quad, quad_im3 = quad_block(folder, vdd, core["vif"])
     lo2, handed = lo2_block(folder, vdd, pair.current, core["vout"],
                             mirror.at(mirror.response, mixer.F_IF), resistance)
-    sigma = load_mismatch(folder, core["vout"])
+    sigma, current_sigma = load_mismatch(folder, core["vout"], load["sink_gate"])
     blocks = mixer.Blocks(
         pair=pair, mirror=mirror,
         switches=mixer.Switches(quad=quad, quad_im3=quad_im3, lo2=lo2, switched=handed,
                                 c_x=core["c_x"], bend=core["bend"], headroom=core["headroom"]),
-        load=mixer.Load(resistance=resistance, noise=load_noise, sigma=sigma, out_dc=core["vout"]),
+        load=mixer.Load(resistance=resistance, noise=load["noise"], sigma=sigma,
+                        current_sigma=current_sigma, out_dc=core["vout"]),
         temperature=temperature)
     figures = mixer.figures(blocks)
 
@@ -371,6 +391,8 @@ def main():
         "output_headroom_v": core["headroom"],
         "load_ohm": resistance,
         "load_sigma_pct": sigma * 100,
+        "load_current_sigma_ua": current_sigma * 1e6,
+        "load_current_ua": load["load_current"] * 1e6,
         "out_dc_v": core["vout"],
     })
     measure.finite("model", figures)

@@ -8,7 +8,7 @@ import measure
 
 
 def split(*paths):
-    figures = measure.twotone(*paths)
+    figures = measure.twotone_slope(*paths)
     for name, path in zip(("low", "high"), paths):
         gain, tone = measure.source_gain(path)
         figures[f"gain_src_db_{name}"] = gain

@@ -4,7 +4,7 @@ Mirror and output IM3 behind an ideal transconductor
 * Each side sinks iif and gmx/2 times the pins' difference, so the quad,
 * mirror, switches and loads are the only nonlinear parts.
 .subckt downmix vdd vss rfp rfn lo1p lo1n lo2ip lo2in lo2qp lo2qn hi iref bbip bbin bbqp bbqn
-xbias iref vbias ifp ifn vcm vdd vss bias
+xbias iref vbias vsink ifp ifn vcm vdd vss bias
 rbp rfp vss 10k
 rbn rfn vss 10k
 itp gdp vss {iif}
@@ -15,7 +15,7 @@ cdp gdp vss {cgd}
 cdn gdn vss {cgd}
 xquad gdp gdn lo1p lo1n ifp ifn vss quad
 xcore ifp ifn vcm hi lo2ip lo2in lo2qp lo2qn bbip bbin bbqp bbqn vdd vss core
-xload bbip bbin bbqp bbqn vss load
+xload bbip bbin bbqp bbqn vsink vss load
 .ends downmix
 
 .param hi = 1

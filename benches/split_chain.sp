@@ -6,7 +6,7 @@ Chain IM3 behind the pair's capacitance with a linear transconductance
 * difference is added at each drain, so the quad, mirror, switches and
 * loads are the only nonlinear parts in the signal's path.
 .subckt downmix vdd vss rfp rfn lo1p lo1n lo2ip lo2in lo2qp lo2qn hi iref bbip bbin bbqp bbqn
-xbias iref vbias ifp ifn vcm vdd vss bias
+xbias iref vbias vsink ifp ifn vcm vdd vss bias
 xgm quietp quietn gdp gdn tail vbias vss gm
 xtank tail vss tank
 rqp quietp qsp 50
@@ -19,7 +19,7 @@ gtp gdp vss rfp rfn {gmx/2}
 gtn gdn vss rfn rfp {gmx/2}
 xquad gdp gdn lo1p lo1n ifp ifn vss quad
 xcore ifp ifn vcm hi lo2ip lo2in lo2qp lo2qn bbip bbin bbqp bbqn vdd vss core
-xload bbip bbin bbqp bbqn vss load
+xload bbip bbin bbqp bbqn vsink vss load
 .ends downmix
 
 .param hi = 1

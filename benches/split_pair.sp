@@ -4,7 +4,7 @@ Transconductor IM3 from a DC sweep with an ideal tail
 .param vdrain = 0.3
 
 * pair and its gate bias
-xbias iref vbias ifp ifn vcm vdd 0 bias
+xbias iref vbias vsink ifp ifn vcm vdd 0 bias
 xgm rfp rfn gdp gdn tail vbias 0 gm
 vsup vdd 0 {vdd}
 iref vdd iref 50u

@@ -28,7 +28,8 @@ rbn rfn vss 10k
 rgp gdp vss 1k
 rgn gdn vss 1k
 xcore lo2ip lo2in lo2qp lo2qn bbip bbin bbqp bbqn vdd fingers
-xload bbip bbin bbqp bbqn vss load
+xbias iref vbias vsink vdd vdd vcm vdd vss bias
+xload bbip bbin bbqp bbqn vsink vss load
 .ends downmix
 
 .param hi = 1

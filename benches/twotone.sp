@@ -8,9 +8,7 @@ Two-tone bench of the downconversion mixer
 .control
 set num_threads=1
 
-* Run the lower level
-alterparam prf = -45
-reset
+* Run both tones at the drive's -40 dBm each
 tran 5p 150n 0 10p
 let src_p = v(srcp)
 let src_n = v(srcn)
@@ -18,18 +16,6 @@ let bb_ip = v(bbip)
 let bb_in = v(bbin)
 let bb_qp = v(bbqp)
 let bb_qn = v(bbqn)
-write twotone_low.raw src_p src_n bb_ip bb_in bb_qp bb_qn
-
-* Run 5 dB higher
-alterparam prf = -40
-reset
-tran 5p 150n 0 10p
-let src_p = v(srcp)
-let src_n = v(srcn)
-let bb_ip = v(bbip)
-let bb_in = v(bbin)
-let bb_qp = v(bbqp)
-let bb_qn = v(bbqn)
-write twotone_high.raw src_p src_n bb_ip bb_in bb_qp bb_qn
+write twotone.raw src_p src_n bb_ip bb_in bb_qp bb_qn
 .endc
 .end

@@ -1,5 +1,5 @@
 * Bias
-.subckt bias iref vbias ifp ifn vcm vdd vss
+.subckt bias iref vbias vsink ifp ifn vcm vdd vss
 
 * transconductor replica
 * one 24th of a pair side at one 24th of its current, with its source
@@ -11,6 +11,9 @@ xrr sr vss vss rppd w=1u l=5.35u
 * keeps the iref pin's noise and LO pickup off the transconductor gates
 xrf iref vbias vss rppd w=0.5u l=20u
 xcf vbias vss cap_cmim w=20u l=20u
+
+xrs iref vsink vss rppd w=0.5u l=20u
+xcs vsink vss cap_cmim w=20u l=20u
 
 * IF common mode
 * rppd of 40 kohm a side keeps the divider's load on the IF nodes small

@@ -1,11 +1,15 @@
 * Baseband loads
-.subckt load bbip bbin bbqp bbqn vss
-
-* 1.1 kohm puts the outputs near 0.45 V at every corner
-* rppd rather than rsil holds the output DC within a few percent from -20 to
-* 85 C, so the load can be sized for ss_hot without losing gain cold.
-xrip bbip vss vss rppd w=4u l=16.8u
-xrin bbin vss vss rppd w=4u l=16.8u
-xrqp bbqp vss vss rppd w=4u l=16.8u
-xrqn bbqn vss vss rppd w=4u l=16.8u
+.subckt load bbip bbin bbqp bbqn vsink vss
+xrip bbip vss vss rsil w=1u l=246u
+xrin bbin vss vss rsil w=1u l=246u
+xrqp bbqp vss vss rsil w=1u l=246u
+xrqn bbqn vss vss rsil w=1u l=246u
+xsip bbip vsink ssip vss sg13_lv_nmos w=36u l=0.3u ng=3
+xsin bbin vsink ssin vss sg13_lv_nmos w=36u l=0.3u ng=3
+xsqp bbqp vsink ssqp vss sg13_lv_nmos w=36u l=0.3u ng=3
+xsqn bbqn vsink ssqn vss sg13_lv_nmos w=36u l=0.3u ng=3
+xrsip ssip vss vss rppd w=3u l=5.35u
+xrsin ssin vss vss rppd w=3u l=5.35u
+xrsqp ssqp vss vss rppd w=3u l=5.35u
+xrsqn ssqn vss vss rppd w=3u l=5.35u
 .ends load

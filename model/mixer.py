@@ -98,14 +98,17 @@ class Switches:
 
 @dataclass
 class Load:
-    """Baseband load per output, with the output DC.
+    """Baseband load per output (rsil beside its sink), with the output DC.
 
-    noise is the two I loads' noise current density in A^2/Hz, and sigma a
-    load's relative sigma over mismatch.
+    resistance is the small-signal resistance of an rsil and its sink,
+    noise the two I loads' noise current density in A^2/Hz, sigma the
+    relative sigma of an rsil over mismatch, and current_sigma the sigma of
+    the current that a load takes at the output DC, rsil and sink together.
     """
     resistance: float
     noise: float
     sigma: float
+    current_sigma: float
     out_dc: float
 
 
@@ -303,17 +306,17 @@ def noise_figure(blocks):
 
 
 def mismatch(blocks):
-    """Offset and I/Q error sigmas from the loads' mismatch.
+    """Offset and I/Q error sigmas from the loads' mismatch, sinks included.
 
-    Each output holds the finger DC over two times its load in parallel with
-    the bench's, so a load error dR/R moves the output DC by V_out dR/R
-    R_bench / (R + R_bench). The I and Q gains follow 1/Y(f_BB), whose
-    sensitivity to ln R is 1 / (R Y). Each of I and Q averages two loads, so
-    their difference has the sigma of one load.
+    A load that takes dI more at the output DC moves that output by
+    dI / (1/R + 1/R_bench), and the offset of I or Q is the difference of two
+    outputs. The I and Q gains follow 1/Y(f_BB), whose sensitivity to ln R is
+    1 / (R Y), with the rsil's sigma alone because the sink's own conductance
+    is small. Each of I and Q averages two loads, so their difference has
+    the sigma of one load.
     """
     load = blocks.load
-    share = R_BENCH / (load.resistance + R_BENCH)
-    offset = load.out_dc * np.sqrt(2) * load.sigma * share
+    offset = np.sqrt(2) * load.current_sigma / (1 / load.resistance + 1 / R_BENCH)
     sensitivity = 1 / (load.resistance * output_admittance(blocks, F_BB))
     return {
         "offset_sigma_mv": offset * 1e3,

@@ -277,7 +277,7 @@ def twotone_pair(tmp_path_factory):
 def test_twotone_iip3(tmp_path, iip3_low, iip3_high):
     low = make_twotone(tmp_path, "low", **twotone_params(-45, iip3_low, iip3_high))
     high = make_twotone(tmp_path, "high", **twotone_params(-40, iip3_low, iip3_high))
-    values = figures("twotone", low, high)
+    values = figures("twotone_slope", low, high)
     for level, p_in in (("low", -45), ("high", -40)):
         params = twotone_params(p_in, iip3_low, iip3_high)
         assert values[f"p_in_dbm_{level}"] == pytest.approx(p_in, abs=0.01)
@@ -291,6 +291,17 @@ def test_twotone_iip3(tmp_path, iip3_low, iip3_high):
     assert values["slope_high"] == pytest.approx(3.0, abs=0.01)
 
 
+# One level, as the two-tone row runs it: the worse product is the row's
+# figure, whichever of the two it is
+@pytest.mark.parametrize("iip3_low, iip3_high", [(-10.0, -4.0), (-4.0, -10.0)])
+def test_twotone_one_level(tmp_path, iip3_low, iip3_high):
+    values = figures("twotone", make_twotone(tmp_path, "twotone", **twotone_params(-40, iip3_low, iip3_high)))
+    assert values["p_in_dbm"] == pytest.approx(-40, abs=0.01)
+    assert values["iip3_low_dbm"] == pytest.approx(iip3_low, abs=0.1)
+    assert values["iip3_high_dbm"] == pytest.approx(iip3_high, abs=0.1)
+    assert values["iip3_dbm"] == pytest.approx(-10.0, abs=0.1)
+
+
 # The lower product rises 15 dB and the upper 10 dB over the 5 dB step.
 def test_twotone_slope(tmp_path):
     params = twotone_params(-40, -10, -4)
@@ -298,7 +309,7 @@ def test_twotone_slope(tmp_path):
                tone1=params["tone1"] * 10 ** (-5 / 20), tone2=params["tone2"] * 10 ** (-5 / 20),
                im3_low=params["im3_low"] * 10 ** (-15 / 20),
                im3_high=params["im3_high"] * 10 ** (-10 / 20))
-    values = figures("twotone", make_twotone(tmp_path, "low", **low),
+    values = figures("twotone_slope", make_twotone(tmp_path, "low", **low),
                      make_twotone(tmp_path, "high", **params))
     assert values["slope_low"] == pytest.approx(3.0, abs=0.01)
     assert values["slope_high"] == pytest.approx(2.0, abs=0.01)
@@ -314,14 +325,14 @@ def test_twotone_slope(tmp_path):
 def test_twotone_without_second_tone(tmp_path, twotone_pair, name, params):
     low, _ = twotone_pair
     high = make_twotone(tmp_path, name, **dict(twotone_params(-40, -10, -4), **params))
-    message = assert_fails("twotone", low, high, culprit=high)
+    message = assert_fails("twotone_slope", low, high, culprit=high)
     assert "under the 1 mV floor" in message
 
 
 def test_twotone_same_level(twotone_pair):
     low, high = twotone_pair
-    assert "above" in assert_fails("twotone", high, high)
-    assert "above" in assert_fails("twotone", high, low, culprit=low)
+    assert "above" in assert_fails("twotone_slope", high, high)
+    assert "above" in assert_fails("twotone_slope", high, low, culprit=low)
 
 
 # Default files from SIGNOFF_DIR
@@ -333,7 +344,9 @@ def test_signoff_dir(tmp_path, good, step_pair, twotone_pair):
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     assert figures("tone", env=env) == figures("tone", good)
     assert figures("step", env=env)["step_db"] == pytest.approx(12.0, abs=0.05)
-    assert figures("twotone", env=env) == figures("twotone", *twotone_pair)
+    assert figures("twotone_slope", env=env) == figures("twotone_slope", *twotone_pair)
+    shutil.copy(twotone_pair[1], tmp_path / "twotone.raw")
+    assert figures("twotone", env=env) == figures("twotone", twotone_pair[1])
 
 
 def test_usage():
@@ -342,7 +355,7 @@ def test_usage():
     assert_fails("noise", env=env, code=2)
     assert_fails("tone", env=env, code=2)
     assert_fails("step", "only_one.raw", env=env, code=2)
-    assert_fails("twotone", "only_one.raw", env=env, code=2)
+    assert_fails("twotone_slope", "only_one.raw", env=env, code=2)
 
 
 # Checks that cannot run
@@ -353,14 +366,16 @@ def test_truncated_file(tmp_path, good, twotone_pair):
     cut.write_bytes(data[:len(data) // 2])
     assert_fails("tone", cut)
     assert_fails("step", cut, good)
-    assert_fails("twotone", twotone_pair[0], cut, culprit=cut)
+    assert_fails("twotone_slope", twotone_pair[0], cut, culprit=cut)
+    assert_fails("twotone", cut)
 
 
 def test_missing_file(tmp_path, good, twotone_pair):
     absent = tmp_path / "absent.raw"
     assert_fails("tone", absent)
     assert_fails("step", good, absent, culprit=absent)
-    assert_fails("twotone", absent, twotone_pair[1])
+    assert_fails("twotone_slope", absent, twotone_pair[1])
+    assert_fails("twotone", absent)
 
 
 # A deck is text without a title line, and an empty file has no title at all.
@@ -373,7 +388,7 @@ def test_empty_or_not_raw(tmp_path, good, twotone_pair):
         expected = f"measure: {path}: empty or not a raw file"
         assert assert_fails("tone", path) == expected
         assert assert_fails("step", good, path, culprit=path) == expected
-        assert assert_fails("twotone", path, twotone_pair[1]) == expected
+        assert assert_fails("twotone_slope", path, twotone_pair[1]) == expected
 
 
 def test_missing_vector(tmp_path):
@@ -384,7 +399,7 @@ def test_missing_vector(tmp_path):
 def test_short_run(tmp_path):
     assert "shorter than" in assert_fails("tone", make_raw(tmp_path, "short", tstop=80e-9))
     short = make_twotone(tmp_path, "twotone_short", tstop=80e-9)
-    assert "shorter than" in assert_fails("twotone", short, short)
+    assert "shorter than" in assert_fails("twotone_slope", short, short)
 
 
 def test_no_rf(tmp_path):

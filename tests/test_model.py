@@ -35,7 +35,7 @@ def blocks(pair_block=None, mirror_block=None):
         pair=pair_block or pair(), mirror=mirror_block or mirror(),
         switches=mixer.Switches(quad=2 / np.pi, quad_im3=(0j, 0j), lo2=np.sqrt(2) / np.pi,
                                 switched=0.0, c_x=0.0, bend=0.0, headroom=0.4),
-        load=mixer.Load(resistance=1.1e3, noise=1e-23, sigma=2e-3, out_dc=0.45),
+        load=mixer.Load(resistance=1.1e3, noise=1e-23, sigma=2e-3, current_sigma=1e-6, out_dc=0.45),
         temperature=27.0)
 
 
@@ -113,3 +113,12 @@ def test_switched_capacitance_is_one_plus_j():
     plain = mixer.output_admittance(blocks(), mixer.F_BB)
     added = mixer.output_admittance(model, mixer.F_BB) - plain
     assert added == pytest.approx(2 * mixer.F_LO2 * 100e-15 * (1 + 1j), rel=1e-9)
+
+
+# A load that takes 1 uA more at the output DC moves it by 1 uA over
+# 1/1.1k + 1/10k, and I is the difference of two such outputs.
+@pytest.mark.parametrize("current_sigma, offset_mv", [(1e-6, 1.4015), (2e-6, 2.8029)])
+def test_offset_from_load_current(current_sigma, offset_mv):
+    model = blocks()
+    model.load.current_sigma = current_sigma
+    assert mixer.mismatch(model)["offset_sigma_mv"] == pytest.approx(offset_mv, abs=1e-3)

@@ -9,12 +9,13 @@ Model block: current mirror and finger node
 .param follow = 0
 .param offset = 0
 .param hold = 0
+.param vbase = 0
 .param cmhold = 1e12
 .param cmdc = 0
 .param rfollow = {rhalf}
 
 * core in the high range with lo2ip on, and the common-mode divider
-xbias iref vbias ifp ifn vcm vdd 0 bias
+xbias iref vbias vsink ifp ifn vcm vdd 0 bias
 rcmhold vcm cmh {cmhold}
 vcmhold cmh 0 dc {cmdc}
 xcore ifp ifn vcm hi lo2ip lo2in lo2qp lo2qn oip oin oqp oqn vdd 0 core
@@ -38,24 +39,39 @@ iacp 0 ifp dc 0 ac {0.5*drive}
 iacn 0 ifn dc 0 ac {0.5*drive} {180*(1-cm)}
 ifinger 0 xcore.fp dc 0 ac {finger}
 
-* Load each output with half the mixer's, which carries a whole finger's
-* DC here against half of it in the mixer, so the outputs sit at the
-* mixer's DC.
+* Load each output with half the mixer's small-signal load, which carries a
+* whole finger's DC here against half of it in the mixer. The on outputs
+* return to a base voltage that puts them at the mixer's DC (vtarget), and
+* the Q outputs, which carry nothing, sit at that DC.
 vaip oip bbip 0
 vain oin bbin 0
 vaqp oqp bbqp 0
 vaqn oqn bbqn 0
 rlip bbip follow {rfollow} noisy=0
 vfollow follow 0 dc {hold} ac {follow}
-rlin bbin 0 {rhalf} noisy=0
-rlqp bbqp 0 {rhalf} noisy=0
-rlqn bbqn 0 {rhalf} noisy=0
+rlin bbin base {rhalf} noisy=0
+rlqp bbqp target {rhalf} noisy=0
+rlqn bbqn target {rhalf} noisy=0
+vbase base 0 {vbase}
+vtarget target 0 {vtarget}
+vhalf half 0 {rhalf}
 hfp outp 0 vaip 1
 hfn outn 0 vain 1
 
 .control
 set num_threads=1
+
+* Find the base voltage from the finger's DC, twice, because the finger's
+* DC moves a little with its output
 op
+repeat 2
+let base_dc = v(target) - i(vaip) * v(half)
+set base = $&base_dc
+alterparam vbase = $base
+alterparam hold = $base
+reset
+op
+end
 let vif = v(ifp)
 let vout = v(bbip)
 let finger_dc = i(vaip)

@@ -6,12 +6,12 @@ Model block: LO2 switching pairs into their loads
 .param t2 = {4*t1}
 
 * core in the high range with the loads and the bench's own
-xbias iref vbias ifp ifn vcm vdd 0 bias
+xbias iref vbias vsink ifp ifn vcm vdd 0 bias
 xcore ifp ifn vcm hi lo2ip lo2in lo2qp lo2qn oip oin oqp oqn vdd 0 core
 vsup vdd 0 {vdd}
 iref vdd iref 50u
 vhi hi 0 {vdd}
-xload oip oin oqp oqn 0 load
+xload oip oin oqp oqn vsink 0 load
 rbip oip 0 10k
 rbin oin 0 10k
 rbqp oqp 0 10k
@@ -31,10 +31,11 @@ itonep ifp 0 sin(0 {iac/2} 490meg 0 0 0)
 itonen ifn 0 sin(0 {iac/2} 490meg 0 0 180)
 
 * LO2 of the benches, four phases of 25 percent
-vlo2ip l2ip 0 pulse({vdd} 0 30p 80p 80p {t1-40p} {t2})
-vlo2qn l2qn 0 pulse({vdd} 0 {t1+30p} 80p 80p {t1-40p} {t2})
-vlo2in l2in 0 pulse({vdd} 0 {2*t1+30p} 80p 80p {t1-40p} {t2})
-vlo2qp l2qp 0 pulse(0 {vdd} 70p 80p 80p {3*t1-120p} {t2})
+.param lo2_overlap = 100p
+vlo2ip l2ip 0 pulse({vdd} 0 30p 80p 80p {t1+lo2_overlap-80p} {t2})
+vlo2qn l2qn 0 pulse({vdd} 0 {t1+30p} 80p 80p {t1+lo2_overlap-80p} {t2})
+vlo2in l2in 0 pulse({vdd} 0 {2*t1+30p} 80p 80p {t1+lo2_overlap-80p} {t2})
+vlo2qp l2qp 0 pulse(0 {vdd} {30p+lo2_overlap} 80p 80p {3*t1-80p-lo2_overlap} {t2})
 rlo2ip l2ip lo2ip 50
 rlo2in l2in lo2in 50
 rlo2qp l2qp lo2qp 50

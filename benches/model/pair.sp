@@ -3,7 +3,7 @@ Model block: transconductor at its operating point
 .include $SIGNOFF_NETLIST
 
 * transconductor with its tank, and the quad with LO1 held
-xbias iref vbias ifp ifn vcm vdd 0 bias
+xbias iref vbias vsink ifp ifn vcm vdd 0 bias
 xgm rfp rfn gdp gdn tail vbias 0 gm
 xtank tail 0 tank
 xquad gdp gdn lo1p lo1n ifp ifn 0 quad

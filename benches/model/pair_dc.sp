@@ -4,7 +4,7 @@ Model block: transconductor DC sweep with an ideal tail
 .option reltol=1e-7 abstol=1e-15 vntol=1e-10
 
 * pair fed by an ideal tail at its own DC
-xbias iref vbias ifp ifn vcm vdd 0 bias
+xbias iref vbias vsink ifp ifn vcm vdd 0 bias
 xgm rfp rfn gdp gdn tail vbias 0 gm
 itail tail 0 {2*current}
 xquad gdp gdn lo1p lo1n ifp ifn 0 quad

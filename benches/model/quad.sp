@@ -5,7 +5,7 @@ Model block: LO1 quad two-tone
 .param t1 = {1/1.92g}
 
 * transconductor at its DC, with the bench's source impedance on its gates
-xbias iref vbias ifp ifn vcm vdd 0 bias
+xbias iref vbias vsink ifp ifn vcm vdd 0 bias
 xgm rfp rfn gdp gdn tail vbias 0 gm
 xtank tail 0 tank
 xquad gdp gdn lo1p lo1n ifp ifn 0 quad
