@@ -25,6 +25,9 @@ set inverter_p {2 0.13 1}
 set cap_side 49
 set cap_switch {64 0.13 16}
 
+# Fingers of a dummy at a row's end, except in the mirror rows, whose dummies are whole units
+set dummy_nf 2
+
 # Wiring rules, in um
 set grid 0.005
 set track_pitch 0.6
@@ -123,6 +126,7 @@ proc land {net layer y x} {
 # where needed. It labels every strip but the last.
 proc device {type size bottom} {
     global devices geometry out
+    set size [lmap value $size {format %g $value}]
     lassign $size w l nf
     set key "$type $size $bottom"
     if {![info exists devices($key)]} {
@@ -378,45 +382,66 @@ load core -silent
 tech unlock *
 set straps [dict create]
 
-# Arrange the mirror units of both sides in two rows
-# Each row holds every role once a unit, and the second row is the first with
-# the sides exchanged, so each role of each side has the same centroid in x.
-# The diode sits in the middle, the fixed and switchable bypass units around
-# it and the output fingers outside. Sides follow A B B A along a row.
-set roles [concat d [lrepeat $fixed_count x] [lrepeat $bypass_count b] [lrepeat $finger_count o]]
-set count [llength $roles]
-set slots {}
-for {set i 0} {$i < $count} {incr i} {
-    lappend slots [list $i [expr {abs($i - ($count - 1) / 2.0) + 0.01 * $i}]]
-}
-set slots [lmap slot [lsort -real -index 1 $slots] {lindex $slot 0}]
-set row_roles [lrepeat $count ""]
-foreach slot $slots role $roles {
-    lset row_roles $slot $role
+# Put a tied-off dummy at each end of a row, with the end unit's finger size
+proc flank {name units fingers} {
+    set ends {}
+    foreach unit [list [lindex $units 0] [lindex $units end]] end {left right} {
+        lassign $unit - type size
+        lassign $size w l nf
+        set rail [expr {[string match *pmos $type] ? "vdd" : "vss"}]
+        lappend ends [list x${name}_$end $type [list [expr {$w * $fingers / double($nf)}] $l $fingers] \
+            {*}[lrepeat 4 $rail]]
+    }
+    return [list [lindex $ends 0] {*}$units [lindex $ends 1]]
 }
 
+# Arrange the mirror units of both sides in two rows
+# The first row holds as much of each role on the p side as on the n side,
+# and the second row is the first with the sides exchanged, so both sides of
+# every role share one centroid in x and in y. A role with an odd count a
+# side has one unit split into halves, one in each row. Equal pieces are
+# placed in pairs mirrored about the centre line, p and n taking the left in
+# turn, which puts each centroid on that line. The output fingers are placed
+# in the middle to keep fp and fn short, then the diode and the fixed and
+# switchable bypass units. ifp and ifn reach every unit in any order.
+if {$unit_nf % 2} {
+    error "unit_nf must be even, to split a unit into halves"
+}
 set unit [list $unit_w $unit_l $unit_nf]
-array set seen {}
-proc mirror_unit {role side} {
-    global unit seen
-    set if if$side
-    set index [incr seen($role$side)]
-    switch $role {
-        d {return [list xd${side} sg13_lv_pmos $unit $if $if vdd vdd]}
-        x {return [list xf${side}$index sg13_lv_pmos $unit $if vcm vdd vdd]}
-        b {return [list xb${side}$index sg13_lv_pmos $unit $if bg$side vdd vdd]}
-        o {return [list xo${side}$index sg13_lv_pmos $unit f$side $if vdd vdd]}
+set half [list [expr {$unit_w / 2.0}] $unit_l [expr {$unit_nf / 2}]]
+set pieces {}
+foreach role {o d f b} count [list $finger_count 1 $fixed_count $bypass_count] {
+    if {$count % 2} {
+        lappend pieces [list $role $half]
     }
+    for {set k 0} {$k < $count / 2} {incr k} {
+        lappend pieces [list $role $unit]
+    }
+}
+array set seen {}
+proc mirror_unit {role side size} {
+    global seen
+    set if if$side
+    switch $role {
+        d {set nets [list $if $if vdd]}
+        f {set nets [list $if vcm vdd]}
+        b {set nets [list $if bg$side vdd]}
+        o {set nets [list f$side $if vdd]}
+    }
+    return [list x$role$side[incr seen($role$side)] sg13_lv_pmos $size {*}$nets vdd]
 }
 set mirror_rows {}
 foreach swap {0 1} {
-    set units [list [list xdummy${swap}l sg13_lv_pmos $unit vdd vdd vdd vdd]]
-    for {set i 0} {$i < $count} {incr i} {
-        set side [expr {($i % 4 == 0 || $i % 4 == 3) != $swap ? "p" : "n"}]
-        lappend units [mirror_unit [lindex $row_roles $i] $side]
+    set left {}
+    set right {}
+    set turn $swap
+    foreach piece $pieces {
+        lassign $piece role size
+        lassign [expr {[incr turn] % 2 ? "p n" : "n p"}] first second
+        set left [linsert $left 0 [mirror_unit $role $first $size]]
+        lappend right [mirror_unit $role $second $size]
     }
-    lappend units [list xdummy${swap}r sg13_lv_pmos $unit vdd vdd vdd vdd]
-    lappend mirror_rows $units
+    lappend mirror_rows [flank mirror_dummy$swap [concat $left $right] $unit_nf]
 }
 
 # Order the LO2 switches by phase, one well for each finger
@@ -427,6 +452,7 @@ foreach finger {p n} outputs {{bbip bbqn bbin bbqp} {bbin bbqp bbip bbqn}} {
         lappend switches [list xs$finger$phase sg13_lv_pmos $switch f$finger $phase $output f$finger]
     }
 }
+set switches [flank switch_dummy $switches $dummy_nf]
 
 # List the range switches, cap switch and inverter, the n side mirroring the p side
 set range_pmos [list \
@@ -444,10 +470,10 @@ proc other_side {units} {
             $gate [string map $map $outer] $body
     }]
 }
-set pmos_row [concat $range_pmos [list [list xinv_pmos sg13_lv_pmos $inverter_p hib hi vdd vdd]] \
-    [other_side $range_pmos]]
-set nmos_row [concat $range_nmos [list [list xinv_nmos sg13_lv_nmos $inverter_n hib hi vss vss]] \
-    [other_side $range_nmos]]
+set pmos_row [flank range_pmos_dummy [concat $range_pmos \
+    [list [list xinv_pmos sg13_lv_pmos $inverter_p hib hi vdd vdd]] [other_side $range_pmos]] $dummy_nf]
+set nmos_row [flank range_nmos_dummy [concat $range_nmos \
+    [list [list xinv_nmos sg13_lv_nmos $inverter_n hib hi vss vss]] [other_side $range_nmos]] $dummy_nf]
 
 # Give the LO2 lines Metal4 and the outputs Metal5, below the switches
 set trunk_s [dict create]
@@ -461,8 +487,9 @@ foreach net {lo2qp bbqp lo2in bbin lo2qn bbqn lo2ip bbip} {
 set switch_def [device sg13_lv_pmos $switch 0]
 set switch_height [expr {[dict get $geometry($switch_def) high] - [dict get $geometry($switch_def) low]}]
 set switch_base [expr {$level - $track_pitch + $channel_margin + $switch_height}]
-lassign [row $switches center 0 $switch_base -1 $trunk_s] switch_left switch_right
+lassign [row $switches center 0 $switch_base -1 $trunk_s] switch_left switch_right - switch_spans
 set fp_strap [dict get $straps fp]
+set switch_rail [dict get $straps vdd]
 
 # Place the two mirror rows, gate wires outward, with the finger nodes between them
 # The trunks of a row sit over its units, measured from the finger middle
@@ -605,15 +632,24 @@ foreach side {p n} x [list $at [expr {-$at}]] {
     stop f$side $mirror_trunk(0) $x
 }
 
-# Tie the rows' supplies: the mirror rows at their dummies, the PMOS row's ring from below
+# Tie the mirror rows' supplies and the LO2 switch row's dummies together
+# The column rises over the mirror dummies, or outside them where the switch
+# row is the wider, and Metal2 carries each strap over to it.
 set dummy_x [expr {$mirror_left + [dict get $geometry($unit_def) half_x]}]
-set level0 [lindex $mirror_strap(0) 1]
-set level1 [lindex $mirror_strap(1) 1]
-set at [column_pair vdd $dummy_x $level0 $level1]
-foreach x [list $at [expr {-$at}]] {
-    via via2 $x $level0
-    via via2 $x $level1
+lassign [lindex $switch_spans 0] dummy_left dummy_right
+set rail_x [expr {($dummy_left + $dummy_right) / 2.0}]
+set levels [list [lindex $switch_rail 1] [lindex $mirror_strap(0) 1] [lindex $mirror_strap(1) 1]]
+set at [column_pair vdd [expr {min($rail_x, $dummy_x)}] [lindex $levels 0] [lindex $levels 2]]
+foreach sign {1 -1} {
+    set x [expr {$sign * $at}]
+    foreach level $levels strap [list $rail_x $dummy_x $dummy_x] {
+        via via2 $x $level
+        rect metal2 [expr {$x - $sign * 0.145}] [expr {$level - 0.1}] [expr {$sign * $strap}] [expr {$level + 0.1}]
+    }
 }
+set level1 [lindex $levels 2]
+
+# Tie the PMOS range row's ring from below
 set ring_level [expr {$pmos_base - 0.015}]
 set at [column_pair vdd [expr {$pmos_left - 0.6}] $level1 $ring_level]
 if {$at < $pmos_left - 2.8} {
