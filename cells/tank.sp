@@ -7,7 +7,9 @@ ltank tail coil 8n
 rtank coil vss 15.3
 
 * tuning capacitor
-* Sized by an AC sweep of the tail node, to resonate at 2.44 GHz with the
-* pair's source junctions and wiring.
-xctank tail vss cap_cmim w=22.3u l=22.3u
+* Tuned by the pair's common-mode transconductance in the whole circuit
+* (ifpole bench), for its least worst value over 2.405 to 2.49 GHz at tt. A
+* sweep of the tail node alone reads the pair's low source impedance and
+* tuned the first cut to 2.0 GHz.
+xctank tail vss cap_cmim w=18.5u l=18.5u
 .ends tank
