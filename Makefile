@@ -10,7 +10,7 @@ JOBS ?= $(shell nproc)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PLOT := $(if $(PYTHON_EXE),$(PYTHON_EXE),klayout -zz -r)
 
-.PHONY: all sim test signoff check twotone curves mismatch startup crossed layout extract layout-png clean
+.PHONY: all sim test signoff check twotone curves mismatch startup crossed edges layout extract layout-png clean
 
 all: sim
 
@@ -80,6 +80,10 @@ mismatch: $(VENV)/ready extract
 # Ramp the supply from 0 in 1 us and compare with a run from the operating point
 startup: $(VENV)/ready extract
 	signoff sim signoff/downmix.toml startup --corner $(CORNERS) -j $(JOBS) --out build/startup
+
+# Run the tone at both channel edges, high range, at tt
+edges: $(VENV)/ready extract
+	signoff sim signoff/downmix.toml edge --corner tt --at channel=2405,2480 -j 2 --out build/edges
 
 # Run the shortest benches at the crossed corners
 crossed: $(VENV)/ready extract

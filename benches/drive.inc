@@ -3,7 +3,8 @@
 .param vdd = 1.2
 .param prf = -40
 .param frf = 2.41g
-.param t1 = {1/1.92g}
+.param flo1 = 1.92g
+.param t1 = {1/flo1}
 .param t2 = {4*t1}
 * open-circuit amplitude per side for prf dBm available from 100 ohm
 .param arf = {sqrt(8*100*1e-3*pwr(10, prf/10))/2}
@@ -41,13 +42,16 @@ rlo1p l1p lo1p 50
 rlo1n l1n lo1n 50
 
 * LO2, four phases of 25 percent in the order lo2ip, lo2qn, lo2in, lo2qp
-* Each phase falls 30 ps after an LO1 rising edge and rises 70 ps after the
-* next one, so consecutive phases overlap low by 40 ps. lo2qp starts low, so
+* Each phase falls 30 ps after an LO1 rising edge and rises lo2_overlap after
+* the next one plus 30 ps, so consecutive phases overlap low by lo2_overlap
+* at vdd/2. The overlap must hold a switch of each finger past its threshold
+* at every instant, which 40 ps did not at any corner. lo2qp starts low, so
 * the operating point has one switch of each finger on.
-vlo2ip l2ip 0 pulse({vdd} 0 30p 80p 80p {t1-40p} {t2})
-vlo2qn l2qn 0 pulse({vdd} 0 {t1+30p} 80p 80p {t1-40p} {t2})
-vlo2in l2in 0 pulse({vdd} 0 {2*t1+30p} 80p 80p {t1-40p} {t2})
-vlo2qp l2qp 0 pulse(0 {vdd} 70p 80p 80p {3*t1-120p} {t2})
+.param lo2_overlap = 100p
+vlo2ip l2ip 0 pulse({vdd} 0 30p 80p 80p {t1+lo2_overlap-80p} {t2})
+vlo2qn l2qn 0 pulse({vdd} 0 {t1+30p} 80p 80p {t1+lo2_overlap-80p} {t2})
+vlo2in l2in 0 pulse({vdd} 0 {2*t1+30p} 80p 80p {t1+lo2_overlap-80p} {t2})
+vlo2qp l2qp 0 pulse(0 {vdd} {30p+lo2_overlap} 80p 80p {3*t1-80p-lo2_overlap} {t2})
 rlo2ip l2ip lo2ip 50
 rlo2in l2in lo2in 50
 rlo2qp l2qp lo2qp 50

@@ -4,6 +4,7 @@
 import os
 import re
 import sys
+from itertools import combinations
 
 import numpy as np
 from spicelib import RawRead
@@ -19,6 +20,10 @@ F_BB = 10e6
 F_RF2 = 2.43e9
 F_BB2 = 30e6
 F_IM3_HIGH = 50e6
+
+# LO2 of the tone bench, and the outputs' common-mode ripple at twice it
+F_LO2 = 480e6
+F_RIPPLE = 2 * F_LO2
 
 # Differential source resistance, for the available power
 R_SOURCE = 100.0
@@ -39,11 +44,14 @@ SWITCH_DRAINS = {"f_p": ["bb_ip", "bb_qn", "bb_in", "bb_qp"],
 
 TONE_VECTORS = ["src_p", "src_n", "rf_p", "rf_n", "bb_ip", "bb_in", "bb_qp", "bb_qn", "vdd_v", "idd",
                 "gd_p", "gd_n", "f_p", "f_n", "vth_sw"] + LO2_GATES
+EDGE_VECTORS = ["rf_p", "rf_n", "bb_ip", "bb_in", "bb_qp", "bb_qn", "f_rf", "f_lo1", "f_lo2",
+                "window"]
 STEP_VECTORS = ["rf_p", "rf_n", "bb_ip", "bb_in"]
 STARTUP_VECTORS = ["rf_p", "rf_n", "bb_ip", "bb_in", "bb_qp", "bb_qn"]
 TWOTONE_VECTORS = ["src_p", "src_n", "bb_ip", "bb_in", "bb_qp", "bb_qn"]
 
 USAGE = """usage: measure.py tone [RAWFILE]
+       measure.py edge [RAWFILE]
        measure.py step [RAW_HIGH RAW_LOW]
        measure.py twotone [RAW_LOW RAW_HIGH]
        measure.py startup [RAW_OP RAW_RAMP]
@@ -89,12 +97,12 @@ def trace_names(raw):
     return traces
 
 
-def resample(path, time, waves):
-    """Uniform grid over the last WINDOW of the run, end point left out."""
-    if time[-1] - time[0] < WINDOW * (1 - 1e-9):
+def resample(path, time, waves, window=WINDOW):
+    """Uniform grid over the last window of the run, end point left out."""
+    if time[-1] - time[0] < window * (1 - 1e-9):
         raise ValueError(f"{path}: run of {time[-1] - time[0]:.4g} s is shorter than the "
-                         f"{WINDOW:g} s window")
-    grid = time[-1] - WINDOW + STEP * np.arange(round(WINDOW / STEP))
+                         f"{window:g} s window")
+    grid = time[-1] - window + STEP * np.arange(round(window / STEP))
     return grid, {name: np.interp(grid, time, wave) for name, wave in waves.items()}
 
 
@@ -114,30 +122,150 @@ def finite(path, figures):
     return figures
 
 
-def tone(path):
-    time, raw = load(path, TONE_VECTORS)
-    grid, wave = resample(path, time, raw)
+def conversion(path, grid, wave, f_rf, f_bb):
+    """Complex amplitudes of the RF pins, I, Q, and the two sidebands of I + jQ."""
+    a_rf = dft(grid, wave["rf_p"] - wave["rf_n"], f_rf)
+    a_i = dft(grid, wave["bb_ip"] - wave["bb_in"], f_bb)
+    a_q = dft(grid, wave["bb_qp"] - wave["bb_qn"], f_bb)
 
-    # Differential signals
-    source = wave["src_p"] - wave["src_n"]
-    rf = wave["rf_p"] - wave["rf_n"]
-    i = wave["bb_ip"] - wave["bb_in"]
-    q = wave["bb_qp"] - wave["bb_qn"]
-    a_source = dft(grid, source, F_RF)
-    a_rf = dft(grid, rf, F_RF)
-    a_i = dft(grid, i, F_BB)
-    a_q = dft(grid, q, F_BB)
-
-    # I + jQ at +10 MHz and at -10 MHz
+    # I + jQ at +f_bb and at -f_bb
     wanted = (a_i + 1j * a_q) / 2
     image = (np.conj(a_i) + 1j * np.conj(a_q)) / 2
     if abs(wanted) < FLOOR_V:
         raise ValueError(f"{path}: wanted tone of {abs(wanted) * 1e3:.3g} mV is under the "
                          f"{FLOOR_V * 1e3:g} mV floor")
+    return a_rf, a_i, a_q, wanted, image
+
+
+def least_overdrive(drive):
+    """Least over time of the best switch's overdrive, from each switch's
+    overdrive on the raw samples (one row a switch).
+
+    Every wave is linear between samples, so the best overdrive is convex
+    there, and its least can lie where two switches cross between samples.
+    """
+    least = drive.max(axis=0).min()
+    start, end = drive[:, :-1], drive[:, 1:]
+    for one, other in combinations(range(len(drive)), 2):
+        before = start[one] - start[other]
+        after = end[one] - end[other]
+        cross = before * after < 0
+        if cross.any():
+            part = before[cross] / (before[cross] - after[cross])
+            at = start[:, cross] + part * (end[:, cross] - start[:, cross])
+            least = min(least, at.max(axis=0).min())
+    return least
+
+
+def positive_part(start, end):
+    """Where a wave, linear from start to end over a sample step, is positive,
+    as the fractions (low, high) of the step; low >= high when nowhere."""
+    with np.errstate(divide="ignore", invalid="ignore"):
+        cross = np.where(start != end, start / (start - end), 0.0)
+    low = np.where(start > 0, 0.0, np.where(end > 0, cross, 1.0))
+    high = np.where(end > 0, 1.0, np.where(start > 0, cross, 0.0))
+    return low, high
+
+
+def time_together(time, one, other, begin, finish):
+    """Time between begin and finish during which the waves one and other are
+    both positive, with both linear between samples."""
+    first = max(np.searchsorted(time, begin, side="right") - 1, 0)
+    last = min(np.searchsorted(time, finish, side="left"), len(time) - 1)
+    span = slice(first, last + 1)
+    t = time[span]
+    if len(t) < 2:
+        return 0.0
+    steps = np.diff(t)
+    low_one, high_one = positive_part(one[span][:-1], one[span][1:])
+    low_other, high_other = positive_part(other[span][:-1], other[span][1:])
+
+    # Clip the first and last steps to the span; a repeated time point is a
+    # step of no length
+    divisor = np.where(steps > 0, steps, 1.0)
+    low_span = np.clip((begin - t[:-1]) / divisor, 0, 1)
+    high_span = np.clip((finish - t[:-1]) / divisor, 0, 1)
+    low = np.maximum.reduce([low_one, low_other, low_span])
+    high = np.minimum.reduce([high_one, high_other, high_span])
+    return float(np.sum(np.clip(high - low, 0, None) * steps))
+
+
+def crossings(time, wave, rising):
+    """Times at which wave crosses zero upwards (or downwards), interpolated."""
+    below = wave < 0 if rising else wave > 0
+    index = np.flatnonzero(below[:-1] & ~below[1:])
+    part = wave[index] / (wave[index] - wave[index + 1])
+    return time[index] + part * (time[index + 1] - time[index])
+
+
+def lo2_lows(path, time, vdd, gates):
+    """Low intervals of the LO2 gates at vdd/2 as (fall, rise, phase), in time
+    order, checked to follow the phase order.
+
+    An interval counts only where its gate is the lowest at its middle, so a
+    glitch on a gate that is off is no phase of its own.
+    """
+    lows = []
+    for phase, gate in enumerate(gates):
+        level = gate - vdd / 2
+        rises = crossings(time, level, rising=True)
+        for fall in crossings(time, level, rising=False):
+            later = rises[rises > fall]
+            if not later.size:
+                continue
+            middle = (fall + later[0]) / 2
+            if np.argmin([np.interp(middle, time, wave) for wave in gates]) == phase:
+                lows.append((fall, later[0], phase))
+    lows.sort(key=lambda low: low[0] + low[1])
+    for (_, _, phase), (fall, _, following) in zip(lows, lows[1:]):
+        if following != (phase + 1) % len(gates):
+            raise ValueError(f"{path}: LO2 phase {LO2_GATES[following]} follows "
+                             f"{LO2_GATES[phase]} at {fall * 1e9:.4g} ns, out of order")
+    return lows
+
+
+def handover_overlap(path, time, lows, drives, begin):
+    """Least overlap at threshold over the handovers that fall after begin.
+
+    Each handover is read from the middle of the outgoing phase's low to the
+    middle of the incoming one's. Where the two switches are never past
+    threshold together, the overlap is the time during which neither is, with
+    a negative sign.
+    """
+    overlaps = []
+    for (fall_out, rise_out, outgoing), (fall_in, rise_in, incoming) in zip(lows, lows[1:]):
+        if (fall_in + rise_out) / 2 < begin:
+            continue
+        span = ((fall_out + rise_out) / 2, (fall_in + rise_in) / 2)
+        for drive in drives:
+            both = time_together(time, drive[outgoing], drive[incoming], *span)
+            neither = time_together(time, -drive[outgoing], -drive[incoming], *span)
+            overlaps.append(both if both > 0 else -neither)
+    if not overlaps:
+        raise ValueError(f"{path}: no whole LO2 handover in the window")
+    return min(overlaps)
+
+
+def tone(path):
+    time, raw = load(path, TONE_VECTORS)
+    grid, wave = resample(path, time, raw)
+
+    # Gain and sidebands
+    a_source = dft(grid, wave["src_p"] - wave["src_n"], F_RF)
+    a_rf, a_i, a_q, wanted, image = conversion(path, grid, wave, F_RF, F_BB)
+    i = wave["bb_ip"] - wave["bb_in"]
+    q = wave["bb_qp"] - wave["bb_qn"]
 
     # Phase error from Q lagging I by 90 degrees
     phase = np.degrees(np.angle(a_i) - np.angle(a_q)) - 90
     phase = (phase - PHASE_LOW) % 360 + PHASE_LOW
+
+    # Common-mode ripple of each output pair at twice LO2
+    # The I and Q pairs carry it in antiphase, so the mean of all four outputs
+    # cancels it and each pair is read on its own.
+    common = (wave["bb_ip"] + wave["bb_in"] + wave["bb_qp"] + wave["bb_qn"]) / 4
+    ripple = max(abs(dft(grid, (wave[plus] + wave[minus]) / 2, F_RIPPLE))
+                 for plus, minus in (("bb_ip", "bb_in"), ("bb_qp", "bb_qn")))
 
     # Minima on the raw samples inside the window
     late = time >= grid[0]
@@ -156,6 +284,16 @@ def tone(path):
         drain_on = np.take_along_axis(drain, on, axis=0)[0]
         margins.append(np.min(threshold - (drain_on - gate_on)))
 
+    # Overdrive of every switch over the whole run, the finger being its
+    # source and well
+    all_gates = np.array([raw[name] for name in LO2_GATES])
+    drives = [raw[name] - all_gates - np.abs(raw["vth_sw"]) for name in ("f_p", "f_n")]
+    overdrive = [least_overdrive(drive[:, late]) for drive in drives]
+
+    # Handovers at the switches' threshold
+    lows = lo2_lows(path, time, raw["vdd_v"], all_gates)
+    overlap = handover_overlap(path, time, lows, drives, grid[0])
+
     gain_i = db(abs(a_i) / abs(a_rf))
     gain_q = db(abs(a_q) / abs(a_rf))
     return finite(path, {
@@ -167,11 +305,44 @@ def tone(path):
         "offset_i_mv": np.mean(i) * 1e3,
         "offset_q_mv": np.mean(q) * 1e3,
         "power_mw": np.mean(wave["vdd_v"] * wave["idd"]) * 1e3,
-        "out_dc_v": np.mean((wave["bb_ip"] + wave["bb_in"] + wave["bb_qp"] + wave["bb_qn"]) / 4),
+        "out_dc_v": np.mean(common),
         "min_gm_drain_v": min(raw["gd_p"][late].min(), raw["gd_n"][late].min()),
         "min_finger_vsd_v": min(finger.min() for finger in fingers),
         "switch_margin_v": min(margins),
         "input_loss_db": db(abs(a_source) / abs(a_rf)),
+        "lo2_overdrive_p_v": overdrive[0],
+        "lo2_overdrive_n_v": overdrive[1],
+        "lo2_overdrive_v": min(overdrive),
+        "lo2_overlap_th_ps": overlap * 1e12,
+        "ripple_960_mv": ripple * 1e3,
+    })
+
+
+def whole_periods(path, window, freqs):
+    """Fail unless the window holds a whole number of periods of every tone."""
+    for name, freq in freqs.items():
+        periods = freq * window
+        if freq <= 0 or abs(periods - round(periods)) > 1e-6 * max(periods, 1):
+            raise ValueError(f"{path}: the {window * 1e9:.6g} ns window holds "
+                             f"{periods:.6g} periods of {name} at {freq / 1e6:.6g} MHz")
+
+
+def edge(path):
+    time, raw = load(path, EDGE_VECTORS)
+
+    # Frequencies and window as the run wrote them
+    freqs = {name: float(raw[name][-1]) for name in ("f_rf", "f_lo1", "f_lo2")}
+    freqs["f_bb"] = freqs["f_rf"] - freqs["f_lo1"] - freqs["f_lo2"]
+    window = float(raw["window"][-1])
+    whole_periods(path, window, freqs)
+    grid, wave = resample(path, time, raw, window)
+
+    a_rf, a_i, a_q, wanted, image = conversion(path, grid, wave, freqs["f_rf"], freqs["f_bb"])
+    return finite(path, {
+        "f_rf_mhz": freqs["f_rf"] / 1e6,
+        "gain_db": db(abs(a_i) / abs(a_rf)),
+        "gain_q_db": db(abs(a_q) / abs(a_rf)),
+        "irr_db": db(abs(wanted) / abs(image)),
     })
 
 
@@ -322,7 +493,7 @@ def measure_and_report(tag, paths, bench):
     return 0
 
 
-BENCHES = {"tone": (tone, ["tone.raw"]), "step": (step, ["step_high.raw", "step_low.raw"]),
+BENCHES = {"tone": (tone, ["tone.raw"]), "edge": (edge, ["edge.raw"]), "step": (step, ["step_high.raw", "step_low.raw"]),
            "twotone": (twotone, ["twotone_low.raw", "twotone_high.raw"]),
            "startup": (startup, ["startup_op.raw", "startup_ramp.raw"])}
 

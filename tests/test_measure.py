@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "measure.py"
 TONE_DECK = ROOT / "tests" / "cases" / "tone.sp"
 TWOTONE_DECK = ROOT / "tests" / "cases" / "twotone.sp"
+EDGE_DECK = ROOT / "tests" / "cases" / "edge.sp"
 
 # Differential RF amplitude of the tone deck (rf_amp_p + rf_amp_n)
 RF_AMP = 0.04
@@ -118,7 +119,8 @@ def test_gain_of_known_tone(good):
     assert set(values) == {"gain_db", "gain_q_db", "irr_db", "iq_gain_db", "iq_phase_deg",
                            "offset_i_mv", "offset_q_mv", "power_mw", "out_dc_v",
                            "min_gm_drain_v", "min_finger_vsd_v", "switch_margin_v",
-                           "input_loss_db"}
+                           "input_loss_db", "lo2_overdrive_p_v", "lo2_overdrive_n_v",
+                           "lo2_overdrive_v", "lo2_overlap_th_ps", "ripple_960_mv"}
     assert values["gain_db"] == pytest.approx(20 * math.log10(7.0), abs=0.05)
     assert values["gain_q_db"] == pytest.approx(20 * math.log10(7.0), abs=0.05)
     assert values["irr_db"] > 40
@@ -220,6 +222,144 @@ def test_switch_margin(tmp_path, name, params, margin):
 def test_switch_margin_threshold(tmp_path):
     raw = make_raw(tmp_path, "vth", **dict(MARGIN_BASE, vth=-0.33))
     assert figures("tone", raw)["switch_margin_v"] == pytest.approx(0.33 + 0.02 - 0.52, abs=2e-3)
+
+
+# LO2 handover
+
+# The fingers hold still in the window and every gate swings from 1.2 V to
+# 0 V with 100 ps edges. Where the phases overlap by o at 0.6 V, the
+# outgoing and incoming gates cross at 0.6 (1 - o / 100 ps) V, and a finger
+# at f with a 0.43 V threshold has its switches past threshold while their
+# gate is under f - 0.43 V.
+HANDOVER_BASE = dict(f_swing=0, vth=0.43, lo2_edge=0.1e-9)
+
+
+def best_gate_peak(overlap):
+    return 0.6 * (1 - overlap / 0.1e-9)
+
+
+def overlap_at_threshold(overlap, finger):
+    """Signed time both switches spend past threshold, in ps."""
+    return (overlap - 0.1e-9 * (1 - 2 * (finger - 0.43) / 1.2)) * 1e12
+
+
+# Overlaps of 50 ps and a gap of 50 ps at 0.6 V, and one of 300 ps that
+# holds every gate at 0 V through the handover, each with the fingers in
+# both orders
+@pytest.mark.parametrize("overlap", [50e-12, -50e-12, 300e-12])
+@pytest.mark.parametrize("fingers", [(0.9, 0.8), (0.8, 0.9)])
+def test_lo2_handover(tmp_path, overlap, fingers):
+    raw = make_raw(tmp_path, "handover", **HANDOVER_BASE, lo2_overlap=overlap,
+                   f_p_dc=fingers[0], f_n_dc=fingers[1])
+    values = figures("tone", raw)
+    peak = max(best_gate_peak(overlap), 0)
+    assert values["lo2_overdrive_p_v"] == pytest.approx(fingers[0] - peak - 0.43, abs=2e-3)
+    assert values["lo2_overdrive_n_v"] == pytest.approx(fingers[1] - peak - 0.43, abs=2e-3)
+    assert values["lo2_overdrive_v"] == pytest.approx(min(fingers) - peak - 0.43, abs=2e-3)
+    expected = overlap_at_threshold(overlap, min(fingers))
+    assert values["lo2_overlap_th_ps"] == pytest.approx(expected, abs=0.2)
+
+
+# lo2in falls and rises 20 ps late, early or not at all: the least overlap
+# is 20 ps short of the others in either direction.
+@pytest.mark.parametrize("late", [20e-12, -20e-12])
+def test_lo2_late_phase(tmp_path, late):
+    raw = make_raw(tmp_path, "late", **HANDOVER_BASE, lo2_overlap=50e-12, lo2_in_late=late,
+                   f_p_dc=0.9, f_n_dc=0.9)
+    values = figures("tone", raw)
+    assert values["lo2_overlap_th_ps"] == pytest.approx(
+        overlap_at_threshold(30e-12, 0.9), abs=0.2)
+    assert values["lo2_overdrive_v"] == pytest.approx(0.9 - best_gate_peak(30e-12) - 0.43,
+                                                      abs=2e-3)
+
+
+# Each phase has its own low level, and the highest one sets the overdrive
+def test_lo2_overdrive_low_levels(tmp_path):
+    raw = make_raw(tmp_path, "levels", **HANDOVER_BASE, lo2_overlap=300e-12, f_p_dc=0.9,
+                   f_n_dc=0.85, lo2_ip_low=0.02, lo2_qn_low=0.07, lo2_in_low=0.04,
+                   lo2_qp_low=0.03)
+    values = figures("tone", raw)
+    assert values["lo2_overdrive_p_v"] == pytest.approx(0.9 - 0.07 - 0.43, abs=2e-3)
+    assert values["lo2_overdrive_n_v"] == pytest.approx(0.85 - 0.07 - 0.43, abs=2e-3)
+
+
+def test_lo2_missing_phase(tmp_path):
+    raw = make_raw(tmp_path, "no_in", **HANDOVER_BASE, lo2_in_low=1.2)
+    assert "out of order" in assert_fails("tone", raw)
+    assert_fails("tone", make_raw(tmp_path, "no_qn", drop=["lo2_qn"]))
+
+
+# Output ripple
+
+# The I and Q pairs carry the ripple in antiphase, as the mixer does, so the
+# mean of the four outputs holds none of it. A differential 960 MHz term and
+# a 480 MHz common mode must not count.
+@pytest.mark.parametrize("ripple_i, ripple_q", [(0.010, 0.004), (0.004, 0.010)])
+def test_ripple(tmp_path, ripple_i, ripple_q):
+    raw = make_raw(tmp_path, "ripple", ripple_i=ripple_i, ripple_q=ripple_q,
+                   ripple_i_diff=0.02, ripple_480=0.05)
+    assert figures("tone", raw)["ripple_960_mv"] == pytest.approx(10.0, abs=0.01)
+
+
+def test_ripple_in_phase(tmp_path):
+    raw = make_raw(tmp_path, "ripple", ripple_i=0.006, ripple_q=0.006, ripple_q_phase=0)
+    values = figures("tone", raw)
+    assert values["ripple_960_mv"] == pytest.approx(6.0, abs=0.01)
+    assert figures("tone", make_raw(tmp_path, "no_ripple"))["ripple_960_mv"] < 0.01
+
+
+# Channel edges
+
+def make_edge(folder, name, **params):
+    return make_raw(folder, name, deck=EDGE_DECK, **params)
+
+
+# A Q lag of 88 degrees puts the image cot(1 degree) under the wanted tone,
+# and a lead of 88 degrees puts it above. The second plan has its own LOs and
+# a 10 MHz baseband.
+EDGE_PLANS = [dict(f_rf=2.415e9, f_lo1=1.92e9, f_lo2=480e6),
+              dict(f_rf=2.49e9, f_lo1=1.98e9, f_lo2=500e6)]
+
+
+@pytest.mark.parametrize("plan", EDGE_PLANS)
+@pytest.mark.parametrize("q_phase, irr", [(-88, 1), (88, -1)])
+def test_edge(tmp_path, plan, q_phase, irr):
+    raw = make_edge(tmp_path, "edge", **plan, i_amp=0.2, q_amp=0.1, rf_amp=0.02,
+                    q_phase=q_phase)
+    values = figures("edge", raw)
+    assert set(values) == {"f_rf_mhz", "gain_db", "gain_q_db", "irr_db"}
+    assert values["f_rf_mhz"] == pytest.approx(plan["f_rf"] / 1e6, abs=1e-3)
+    assert values["gain_db"] == pytest.approx(20.0, abs=0.02)
+    assert values["gain_q_db"] == pytest.approx(20 * math.log10(5), abs=0.02)
+
+    # Image rejection of a gain ratio g and a phase error of 2 degrees
+    wanted = abs(1 + 0.5 * complex(math.cos(math.radians(2)), math.sin(math.radians(2))))
+    image = abs(1 - 0.5 * complex(math.cos(math.radians(2)), math.sin(math.radians(2))))
+    assert values["irr_db"] == pytest.approx(irr * 20 * math.log10(wanted / image), abs=0.02)
+
+
+def test_edge_quadrature(tmp_path):
+    raw = make_edge(tmp_path, "edge", q_phase=-88)
+    expected = 20 * math.log10(1 / math.tan(math.radians(1)))
+    assert figures("edge", raw)["irr_db"] == pytest.approx(expected, abs=0.05)
+
+
+# The window must hold whole periods of every tone: 150 ns holds 2.25 of
+# the 15 MHz baseband, and 200 ns holds 96.5 of an LO2 at 482.5 MHz.
+@pytest.mark.parametrize("name, params", [
+    ("window", dict(window=150e-9)),
+    ("lo2", dict(f_lo2=482.5e6)),
+])
+def test_edge_partial_periods(tmp_path, name, params):
+    message = assert_fails("edge", make_edge(tmp_path, name, **params))
+    assert "periods of" in message
+
+
+def test_edge_broken_runs(tmp_path):
+    assert "shorter than" in assert_fails("edge", make_edge(tmp_path, "short", tstop=150e-9))
+    assert_fails("edge", make_edge(tmp_path, "no_lo2", drop=["f_lo2"]))
+    assert_fails("edge", make_edge(tmp_path, "no_window", drop=["window"]))
+    assert "floor" in assert_fails("edge", make_edge(tmp_path, "silent", i_amp=0, q_amp=0))
 
 
 # Gain step
@@ -343,6 +483,7 @@ def test_usage():
     assert_fails("tone", env=env, code=2)
     assert_fails("step", "only_one.raw", env=env, code=2)
     assert_fails("twotone", "only_one.raw", env=env, code=2)
+    assert_fails("edge", "one.raw", "two.raw", env=env, code=2)
 
 
 # Checks that cannot run

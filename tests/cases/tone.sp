@@ -30,11 +30,23 @@
 .param f_swing = 0.05
 
 * LO2 phases, each low for 5 ns of a 20 ns period
+* The overlap is counted at half the supply, and lo2in can be moved late.
 .param lo2_ip_low = 0
 .param lo2_qn_low = 0
 .param lo2_in_low = 0
 .param lo2_qp_low = 0
+.param lo2_edge = 0.1n
+.param lo2_overlap = -0.1n
+.param lo2_in_late = 0
 .param vth = 0.43
+
+* Ripple at 960 MHz, common to each output pair, and differential on I
+* The 480 MHz ripple rides on the Q pair.
+.param ripple_i = 0
+.param ripple_q = 0
+.param ripple_q_phase = 180
+.param ripple_i_diff = 0
+.param ripple_480 = 0
 
 * Bumps on the outputs and dips on the LO2 gates, off unless a test sets them
 .param bump_ip = 0
@@ -61,16 +73,23 @@ vbbip bbip bumpip sin({i_cm + i_offset / 2} {i_amp / 2} 10meg 0 0 {i_phase})
 vbbin bbin bumpin sin({i_cm - i_offset / 2} {i_amp / 2} 10meg 0 0 {i_phase + 180})
 vbbqp bbqp bumpqp sin({q_cm + q_offset / 2} {q_amp / 2} 10meg 0 0 {q_phase})
 vbbqn bbqn bumpqn sin({q_cm - q_offset / 2} {q_amp / 2} 10meg 0 0 {q_phase + 180})
-vbumpip bumpip 0 pulse(0 {bump_ip} {bump_ip_at} 0.1n 0.1n 2n 1)
-vbumpin bumpin 0 pulse(0 {bump_in} {bump_in_at} 0.1n 0.1n 2n 1)
-vbumpqp bumpqp 0 pulse(0 {bump_qp} {bump_qp_at} 0.1n 0.1n 2n 1)
-vbumpqn bumpqn 0 pulse(0 {bump_qn} {bump_qn_at} 0.1n 0.1n 2n 1)
+vbumpip bumpip ripip pulse(0 {bump_ip} {bump_ip_at} 0.1n 0.1n 2n 1)
+vbumpin bumpin ripin pulse(0 {bump_in} {bump_in_at} 0.1n 0.1n 2n 1)
+vbumpqp bumpqp ripq pulse(0 {bump_qp} {bump_qp_at} 0.1n 0.1n 2n 1)
+vbumpqn bumpqn ripq pulse(0 {bump_qn} {bump_qn_at} 0.1n 0.1n 2n 1)
+
+* Output ripple
+vripip ripip ripi sin(0 {ripple_i_diff} 960meg)
+vripin ripin ripi sin(0 {ripple_i_diff} 960meg 0 0 180)
+vripi ripi 0 sin(0 {ripple_i} 960meg)
+vripq ripq rip480 sin(0 {ripple_q} 960meg 0 0 {ripple_q_phase})
+vrip480 rip480 0 sin(0 {ripple_480} 480meg)
 
 * LO2 gates in the order lo2ip, lo2qn, lo2in, lo2qp, with 3 ns dips on two
-vlo2ip lo2ip 0 pulse({supply} {lo2_ip_low} 0 0.1n 0.1n 4.8n 20n)
-vlo2qn lo2qn 0 pulse({supply} {lo2_qn_low} 5n 0.1n 0.1n 4.8n 20n)
-vlo2in lo2in dipin pulse({supply} {lo2_in_low} 10n 0.1n 0.1n 4.8n 20n)
-vlo2qp lo2qp dipqp pulse({supply} {lo2_qp_low} 15n 0.1n 0.1n 4.8n 20n)
+vlo2ip lo2ip 0 pulse({supply} {lo2_ip_low} 0 {lo2_edge} {lo2_edge} {5n - lo2_edge + lo2_overlap} 20n)
+vlo2qn lo2qn 0 pulse({supply} {lo2_qn_low} 5n {lo2_edge} {lo2_edge} {5n - lo2_edge + lo2_overlap} 20n)
+vlo2in lo2in dipin pulse({supply} {lo2_in_low} {10n + lo2_in_late} {lo2_edge} {lo2_edge} {5n - lo2_edge + lo2_overlap} 20n)
+vlo2qp lo2qp dipqp pulse({supply} {lo2_qp_low} 15n {lo2_edge} {lo2_edge} {5n - lo2_edge + lo2_overlap} 20n)
 vdipin dipin 0 pulse(0 {dip_in} {dip_in_at} 0.1n 0.1n 3n 1)
 vdipqp dipqp 0 pulse(0 {dip_qp} {dip_qp_at} 0.1n 0.1n 3n 1)
 

@@ -67,6 +67,28 @@ The IF pole bench gives these figures on the extracted core (`signoff sim signof
 | ss_hot | 0.66 GHz | 1.99 dB | 0.37 GHz | 4.79 dB | 1.97 percent |
 | ff_cold | 0.84 GHz | 1.45 dB | 0.44 GHz | 3.47 dB | 0.63 percent |
 
+The same bench reads the pair's transconductance at 2.41 GHz in the whole circuit (high range, the low range within 1.5 percent). The tail tank's cap_cmim is 18.5 um square, tuned at tt for the least worst-case gm_cm over the band (2.405 to 2.49 GHz). At 22.3 um the tank was tuned to about 2.04 GHz, and gm_cm read 2.83 mS at 2.41 GHz. Every corner holds the budget of gm_cm at most half of gm_cm with the coil shorted, with a ratio of at most 0.07.
+
+| corner | gm_diff | gm_cm | gm_cm, worst in the band | gm_cm, coil shorted |
+|---|---|---|---|---|
+| tt | 11.32 mS | 0.85 mS | 0.86 mS | 16.11 mS |
+| ss_cold | 11.34 mS | 0.99 mS | 1.25 mS | 16.13 mS |
+| ss_hot | 9.99 mS | 0.97 mS | 1.22 mS | 14.63 mS |
+| ff_cold | 12.69 mS | 1.15 mS | 1.17 mS | 17.53 mS |
+
+The tone bench gives these LO2 handover and ripple figures on the extracted core, high range, with the benches' 100 ps overlap at vdd/2. The least overdrive is far above the 50 mV budget at every corner. At ss_cold, the worst corner, 80 ps leaves 157 mV and 60 ps only 66 mV, so 100 ps keeps a margin for the divider's own spread.
+
+| corner | least overdrive, fp / fn | overlap at threshold | 960 MHz ripple of each output pair |
+|---|---|---|---|
+| tt | 0.212 / 0.212 V | 51.3 ps | 46.7 mV |
+| ss_cold | 0.173 / 0.173 V | 48.4 ps | 39.6 mV |
+| ss_hot | 0.213 / 0.213 V | 55.1 ps | 42.0 mV |
+| ff_cold | 0.205 / 0.206 V | 48.1 ps | 50.9 mV |
+
+The ripple is the finger's current switching between the I and the Q pair at twice LO2, into the output node's capacitance. Each output sees a square wave of the finger's DC, whose fundamental of about 0.59 mA at tt gives 46.7 mV across about 2.1 pF (the bench's 2 pF, the switches' drains and the load). About 2.1 pF more on each output halves it, which a tt run confirms (23.3 mV, with 0.06 dB less gain).
+
+The wider LO2 overlap costs gain, because both switches of a finger share its current while they overlap. The first table was taken with 40 ps. With 100 ps the tone bench reads 14.89 dB at tt, 15.07 dB at ss_cold, 12.94 dB at ss_hot and 16.04 dB at ff_cold, which is 0.09 to 0.36 dB lower. `make edges` gives 14.89 dB of gain and 76.9 dB of image rejection at the 2405 MHz edge, and 14.79 dB and 77.0 dB at the 2480 MHz edge (tt, high range), against 14.89 dB and 77.1 dB at 2.41 GHz.
+
 `make mismatch` runs the 30-seed tone bench in both ranges at the four corners on the extracted core. Every corner holds the mismatch rows with wide margins (limits 8 mV, 0.25 dB and 2 degrees):
 
 | corner | offset sigma I / Q, high | I/Q gain, mean -3 to +3 sigma, high | I/Q phase, high | offset sigma I / Q, low | I/Q gain, low | I/Q phase, low |
@@ -86,12 +108,12 @@ The IF pole bench gives these figures on the extracted core (`signoff sim signof
 | vdd, vss | supply | 1.08 to 1.32 V |
 | rfp, rfn | input | transconductor gates, biased on chip; drive them through a coupling capacitor |
 | lo1p, lo1n | input | 1.92 GHz, 0 to vdd, phases overlapping high by 40 ps |
-| lo2ip, lo2qn, lo2in, lo2qp | input | 480 MHz, 0 to vdd, each low (its switches on) for one LO1 period in this order, so lo2qp is low in the period before lo2ip and Q leads I by 90 degrees; consecutive phases overlap low by 40 ps |
+| lo2ip, lo2qn, lo2in, lo2qp | input | 480 MHz, 0 to vdd, each low (its switches on) for one LO1 period in this order, so lo2qp is low in the period before lo2ip and Q leads I by 90 degrees; consecutive phases overlap low by 100 ps at vdd/2, which is at least 48 ps at the switches' threshold |
 | hi | input | vdd selects N = 4, 0 selects N = 1 |
 | iref | input | 50 uA into the pin |
 | bbip, bbin, bbqp, bbqn | output | baseband I and Q, DC about 0.45 V in both ranges and at every corner |
 
-In the testbenches each LO2 phase falls 30 ps after an LO1 rising edge and rises 70 ps after the next one, with 80 ps edges, which gives the 40 ps overlap. The divide-by-four that will drive these pins must keep a switch of each finger on at every instant.
+In the testbenches each LO2 phase falls 30 ps after an LO1 rising edge and rises 130 ps after the next one, with 80 ps edges, which gives the 100 ps overlap (`lo2_overlap` in `benches/drive.inc`). The divide-by-four that will drive these pins must keep a switch of each finger at least 50 mV past its threshold at every instant. A PMOS switch whose source sits near 0.7 V conducts only once its gate is under about 0.3 V, so an overlap counted at vdd/2 says little, and the divider's overlap is stated at the threshold. The 40 ps of the first cut left no switch of a finger on for about 5 ps at each handover.
 
 ## Using it
 
@@ -113,6 +135,7 @@ These commands cover the work:
 | `make mismatch` | the 30-seed tone bench in both ranges at the four corners, into `build/mismatch/` |
 | `make startup` | ramps the supply from 0 in 1 us at the four corners and compares the output DC and gain with a run from the operating point, into `build/startup/` (about 20 minutes a run) |
 | `make crossed` | the tone, step and IF pole benches at eight crossed corners (`benches/crossed.toml`), into `build/crossed/` |
+| `make edges` | the edge bench at 2405 and 2480 MHz, high range, at tt, into `build/edges/` (about 8 minutes on two threads) |
 | `make layout`, `make extract` | draw the core into `build/layout/core.gds`, then extract it into `build/extracted/` |
 | `make layout-png` | redraws `doc/core_layout.png` from the layout |
 
@@ -122,14 +145,15 @@ These commands cover the work:
 
 ## Testbenches
 
-The testbenches are plain ngspice decks in `benches/` that include `cells/downmix.sp`. They share `benches/drive.inc`, which drives each RF pin through 50 ohm and a coupling capacitor with a 2.41 GHz tone at -40 dBm available (and a second tone at 2.43 GHz where a deck sets `arf2`), feeds the LOs as trapezoids behind 50 ohm (50 ps edges at 1.92 GHz, 80 ps at 480 MHz, each LO2 edge after an LO1 rising edge), and loads each output with 2 pF and 10 kohm. Each run settles for 50 ns from the operating point and is measured over the next 100 ns, which holds whole periods of every tone.
+The testbenches are plain ngspice decks in `benches/` that include `cells/downmix.sp`. They share `benches/drive.inc`, which drives each RF pin through 50 ohm and a coupling capacitor with a 2.41 GHz tone at -40 dBm available (and a second tone at 2.43 GHz where a deck sets `arf2`), feeds the LOs as trapezoids behind 50 ohm (50 ps edges at 1.92 GHz, 80 ps at 480 MHz, each LO2 edge after an LO1 rising edge), and loads each output with 2 pF and 10 kohm. Each run settles for 50 ns from the operating point and is measured over the next 100 ns, which holds whole periods of every tone. The edge bench measures over 1 us instead.
 
 | bench | runs | figures |
 |---|---|---|
-| tone | one range, set by `.param hi` | gain_db, gain_q_db, irr_db, iq_gain_db, iq_phase_deg, offset_i_mv, offset_q_mv, power_mw, out_dc_v, min_gm_drain_v, min_finger_vsd_v, switch_margin_v, input_loss_db |
+| tone | one range, set by `.param hi` | gain_db, gain_q_db, irr_db, iq_gain_db, iq_phase_deg, offset_i_mv, offset_q_mv, power_mw, out_dc_v, min_gm_drain_v, min_finger_vsd_v, switch_margin_v, input_loss_db, lo2_overdrive_p_v, lo2_overdrive_n_v, lo2_overdrive_v, lo2_overlap_th_ps, ripple_960_mv |
+| edge | the tone at one channel edge (`.param channel`, 2405 or 2480 MHz), LO1 at 0.8 times the channel, LO2 a quarter of LO1, RF 10 MHz above the channel, a 1 us window, high range (`make edges`, tt only) | f_rf_mhz, gain_db, gain_q_db, irr_db |
 | step | both ranges in one deck | gain_high_db, gain_low_db, step_db |
 | twotone | tones at 2.41 and 2.43 GHz, -45 and then -40 dBm each, high range | p_in_dbm, iip3_low_dbm, iip3_high_dbm, im3_low_dbv, im3_high_dbv (each once per level, ending in _low or _high), slope_low, slope_high |
-| ifpole | an AC sweep with the LOs held in their t = 0 state, one range | if_pole_ghz (the -3 dB point of RF pins to IF nodes), if_loss_490_db, bypass_gate_pct (the bypass gates' differential swing over the IF nodes' at 490 MHz, which means something in the high range only) |
+| ifpole | AC sweeps with the LOs held in their t = 0 state, one range | if_pole_ghz (the -3 dB point of RF pins to IF nodes), if_loss_490_db (the gain at 10 MHz less the gain at 490 MHz, so a loss is positive), bypass_gate_pct (the bypass gates' differential swing over the IF nodes' at 490 MHz, printed in the high range only), gm_diff_ms, gm_cm_ms and gm_cm_band_ms (the pair's transconductances, see below), gm_cm_short_ms (gm_cm_ms with the tank's coil shorted) |
 | startup | a run from the operating point, then one whose supply ramps from 0 over 1 us and settles for 1 us more, each with the tone bench's window at its end | gain_op_db, gain_ramp_db, gain_shift_db, out_dc_op_v, out_dc_ramp_v, out_dc_shift_mv |
 | split_pair | a DC sweep of the pair alone, with an ideal tail current and its drains held at the quad's DC | pair_gm_ms, pair_iip3_dbm |
 | split_back | the two-tone with a linear transconductor in place of the pair (`gmx`, `iif`), so that the quad, mirror, switches and loads are the only nonlinear parts | the two-tone figures, plus gain_src_db and the output intercepts oip3_*_dbv |
@@ -143,11 +167,19 @@ The testbenches are plain ngspice decks in `benches/` that include `cells/downmi
 
 The switch margin tells you how close the LO2 switches come to triode. At every sample of the window, the switch that is on in each finger is the one with the lowest LO2 gate, and its margin is |Vth| minus its drain-to-gate voltage, the drain being the output it drives. switch_margin_v is the least margin over the window and both fingers. A positive margin means the on switch is saturated, and a negative one means it is in triode. The threshold is read at the operating point from a replica of one switch in the bench, biased like an on switch, because the devices inside an extracted DUT are renumbered. It is written to the raw file as vth_sw, so it follows the corner but not a mismatch sample's switches.
 
+The LO2 handover is judged against the same threshold. The overdrive of a switch is its finger's voltage (its source and well) less its gate voltage less |Vth|, and at every instant the best switch of a finger is the one with the lowest gate. lo2_overdrive_p_v and lo2_overdrive_n_v are the least overdrive of the best switch of fp and fn over the window, with the waves taken as linear between samples, so that a minimum where two gates cross between samples is found too. lo2_overdrive_v is the lesser of the two, and it must be at least 50 mV at every corner. lo2_overlap_th_ps is the least time, over every handover in the window and both fingers, during which the outgoing and the incoming switch are both past threshold. Each handover is read from the middle of the outgoing phase's low to the middle of the incoming one's, and the phases must come in their order. Where the two switches are never past threshold together, the figure is the time during which neither is, with a negative sign. It gives the overlap in the terms that the divider must meet.
+
+ripple_960_mv is the amplitude at 960 MHz (twice LO2) of the common mode of the I outputs, (bbip + bbin) / 2, or of the Q outputs, whichever is larger. Each finger feeds the I pair for two quarters of an LO2 period and the Q pair for the other two, so the two pairs carry the ripple in antiphase, and the mean of all four outputs holds almost none of it (about 0.01 mV).
+
+The IF pole bench reads the pair's transconductance at 2.41 GHz in the whole circuit, from three AC sweeps over the band (2.405 to 2.49 GHz): a differential drive, a common-mode drive, and the common-mode drive with the tank's coil shorted. The pair's current is read at its sources, as the AC drop across each degeneration resistor times that resistor's conductance. The conductance is the resistor's DC drop over the pair's DC drain current at the operating point. The pair sits in the schematic gm block, so its device names hold in every netlist that signoff writes, while ngspice's `.probe` does not reach devices inside subcircuits. gm_diff_ms is (i_p - i_n) / (v_p - v_n) at the RF pins. gm_cm_ms is the pair's whole common-mode current over the common-mode voltage at the pins, (i_p + i_n) / ((v_p + v_n) / 2), and gm_cm_band_ms is its largest value over the band. The source current is the current that the tail tank must block. It includes the current through the pair's gate-source capacitance, which never reaches the drains. The budget is gm_cm_ms at most half of gm_cm_short_ms.
+
+The edge bench reads the RF, LO1 and LO2 frequencies from its sources' own parameters and writes them to the raw file with the length of the window. The script takes the baseband frequency as RF less LO1 less LO2, and fails unless the window holds a whole number of periods of each of the four. At 2405 MHz, LO2 is 481 MHz, so the window must be 1 us (500 ns would do at 2480 MHz). The gain and image rejection are those of the tone bench at the run's own frequencies.
+
 The two-tone bench reads an IIP3 from each third-order product. The lower product (2.39 GHz) lands at -10 MHz of I + jQ, the same output frequency as the wanted tone. The upper one (2.45 GHz) lands at +50 MHz and is referred through the output pole, which is fitted to the two tones at +10 and +30 MHz. The slope is the rise of each product in dB over the 5 dB step of the input.
 
 A run whose wanted tone (or a two-tone source tone) is under 1 mV, or whose raw file is missing, empty, short or unreadable, prints no figure and fails. Every such message begins with the file's path.
 
-The tests in `tests/` run small ngspice decks of known signals (`tests/cases/`) through the script: a tone of known gain, phase errors of -2 and +2 degrees and the pair in the other order, an I/Q gain error in both orders, offsets, minima placed on different nodes, a known input loss and gain, switch margins set on different phases and outputs next to bumps that must not count, the step in both orders, a two-tone case behind a 40 MHz pole with its products in both orders, slopes of 3 and 2, a start-up shift of gain and output DC in both orders, and truncated, missing, empty, short and incomplete raw files. `tests/test_merge_fingers.py` merges a small extracted netlist with equal fingers in both orientations, a finger of other junctions and a tied-off dummy, and feeds it garbled lines.
+The tests in `tests/` run small ngspice decks of known signals (`tests/cases/`) through the script: a tone of known gain, phase errors of -2 and +2 degrees and the pair in the other order, an I/Q gain error in both orders, offsets, minima placed on different nodes, a known input loss and gain, switch margins set on different phases and outputs next to bumps that must not count, the step in both orders, a two-tone case behind a 40 MHz pole with its products in both orders, slopes of 3 and 2, a start-up shift of gain and output DC in both orders, the LO2 overdrive and overlap at threshold for overlaps of 50 and 300 ps and a gap of 50 ps with the fingers in both orders, a phase 20 ps late or early, unequal low levels and a missing phase, the ripple with the I and Q pairs in antiphase in both orders and in phase next to a differential and a 480 MHz term that must not count, the edge bench at two frequency plans with the image on either side and windows that hold part of a period, and truncated, missing, empty, short and incomplete raw files. `tests/test_merge_fingers.py` merges a small extracted netlist with equal fingers in both orientations, a finger of other junctions and a tied-off dummy, and feeds it garbled lines.
 
 `tests/test_model.py` checks the model: a pair with a known cubic gives its textbook IIP3 within 0.1 dB in both products and with either sign, the pins' loss moves the IIP3 by its dB, a mirror with no roll-off adds no IM3 while one with a pole at 0.74 GHz does, the pair's and the mirror's terms combine by phase, the gain formula and the switched capacitance's (1 + j), and a missing or non-numeric block result fails with a message that names it.
 

@@ -37,7 +37,7 @@ The core (mirror, bypass units, range switches, low-range capacitance and LO2 sw
 
 ### LO2 timing
 
-The four LO2 phases are each low for one LO1 period, in the order lo2ip, lo2qn, lo2in, lo2qp, so lo2qp is low in the period before lo2ip and Q leads I by 90 degrees at LO2. Each phase falls 30 ps after an LO1 rising edge and rises 70 ps after the next one, so consecutive phases overlap low by 40 ps. A switch of each finger must be on at every instant, because the finger has no other path for its current. The divide-by-four that will drive these pins must keep that overlap.
+The four LO2 phases are each low for one LO1 period, in the order lo2ip, lo2qn, lo2in, lo2qp, so lo2qp is low in the period before lo2ip and Q leads I by 90 degrees at LO2. Each phase falls 30 ps after an LO1 rising edge and rises 130 ps after the next one, so consecutive phases overlap low by 100 ps at vdd/2. A switch of each finger must be on at every instant, because the finger has no other path for its current. The overlap that counts is the one at the switches' threshold, because a switch whose source sits near 0.7 V conducts only once its gate is under about 0.3 V. The divide-by-four that will drive these pins must keep both switches of a finger past threshold together for at least 48 ps at each handover, which is what the benches' 100 ps gives at its worst corner (ff_cold). The best switch of each finger then stays at least 0.17 V past its threshold (ss_cold).
 
 With this order the wanted tone at 2.41 GHz appears at +10 MHz of I + jQ, with Q lagging I by 90 degrees, and its image at 2.39 GHz at -10 MHz.
 
@@ -90,6 +90,7 @@ The plot is `make curves` at tt on the extracted core. The lower product at -50 
 | pins' loss against the source's open-circuit amplitude | 1.60 dB at tt, 1.60 to 1.65 dB over the corners | tone bench, extracted core |
 | supply current | 4.27 mA at 1.2 V (5.12 mW), high range | tone bench at tt, extracted core |
 | output DC | 0.417 to 0.457 V over the corners | tone bench, extracted core |
+| common-mode ripple at 960 MHz, each output | 46.7 mV at tt, 39.6 mV at ss_cold, 42.0 mV at ss_hot, 50.9 mV at ff_cold; about 2.1 pF more on each output halves it | tone bench, extracted core, 2 pF and 10 kohm loads |
 | IF pole, high range | 0.74 GHz at tt, 0.66 GHz at ss_hot | ifpole bench (`signoff sim signoff/downmix.toml ifpole --at hi=1,0`), extracted core |
 | core area | 10122 um^2 | drawn core, `signoff run signoff/core.toml` |
 
