@@ -3,7 +3,8 @@
 .param vdd = 1.2
 .param prf = -40
 .param frf = 2.41g
-.param t1 = {1/1.92g}
+.param flo1 = 1.92g
+.param t1 = {1/flo1}
 .param t2 = {4*t1}
 * open-circuit amplitude per side for prf dBm available from 100 ohm
 .param arf = {sqrt(8*100*1e-3*pwr(10, prf/10))/2}
