@@ -61,6 +61,7 @@ let i_n = $g_deg_n * (v(xdut.xgm.sn) - v(xdut.tail))
 let gm_cm = 2e3 * mag((i_p + i_n) / (v(rfp) + v(rfn)))
 meas ac gm_cm_ms find gm_cm at=2.41g
 meas ac gm_cm_band_ms max gm_cm
+set gm_cm_band = "$&gm_cm_band_ms"
 
 * Short the tank's coil for the reference
 alter @l.xdut.xtank.ltank[inductance] = 1e-15
@@ -69,5 +70,9 @@ let i_p = $g_deg_p * (v(xdut.xgm.sp) - v(xdut.tail))
 let i_n = $g_deg_n * (v(xdut.xgm.sn) - v(xdut.tail))
 let gm_cm_short = 2e3 * mag((i_p + i_n) / (v(rfp) + v(rfn)))
 meas ac gm_cm_short_ms find gm_cm_short at=2.41g
+
+* Compare the band's worst with the shorted coil
+let tank_ratio = $gm_cm_band / gm_cm_short_ms
+print tank_ratio
 .endc
 .end
