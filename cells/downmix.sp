@@ -7,10 +7,10 @@
 .include bias.sp
 
 .subckt downmix vdd vss rfp rfn lo1p lo1n lo2ip lo2in lo2qp lo2qn hi iref bbip bbin bbqp bbqn
-xbias iref vbias ifp ifn vcm vdd vss bias
+xbias iref vbias vsink ifp ifn vcm vdd vss bias
 xgm rfp rfn gdp gdn tail vbias vss gm
 xtank tail vss tank
 xquad gdp gdn lo1p lo1n ifp ifn vss quad
 xcore ifp ifn vcm hi lo2ip lo2in lo2qp lo2qn bbip bbin bbqp bbqn vdd vss core
-xload bbip bbin bbqp bbqn vss load
+xload bbip bbin bbqp bbqn vsink vss load
 .ends downmix

@@ -1,11 +1,26 @@
 * Baseband loads
-.subckt load bbip bbin bbqp bbqn vss
+.subckt load bbip bbin bbqp bbqn vsink vss
 
-* 1.1 kohm puts the outputs near 0.45 V at every corner
-* rppd rather than rsil holds the output DC within a few percent from -20 to
-* 85 C, so the load can be sized for ss_hot without losing gain cold.
-xrip bbip vss vss rppd w=4u l=16.8u
-xrin bbin vss vss rppd w=4u l=16.8u
-xrqp bbqp vss vss rppd w=4u l=16.8u
-xrqn bbqn vss vss rppd w=4u l=16.8u
+* load resistors
+* rsil rises with temperature where the pair's Gm and the mirror's pole
+* fall, which flattens the gain over the corners. 261 um (1.80 kohm at tt)
+* holds 16.5 dB at ss_hot and ss_cold with 0.14 dB to spare, and 246 um
+* missed it at ss_hot.
+xrip bbip vss vss rsil w=1u l=261u
+xrin bbin vss vss rsil w=1u l=261u
+xrqp bbqp vss vss rsil w=1u l=261u
+xrqn bbqn vss vss rsil w=1u l=261u
+
+* current sinks
+* Ten fingers of the sink diode's unit in the bias block, 0.22 to 0.27 mA
+* each. The sinks take about half of each output's DC, which holds the
+* output DC under the LO2 switches' threshold at tt, ss_hot and ff_cold.
+* W/L of 100 keeps vdsat at 0.135 V at ff_cold, where the two-tone's trough
+* comes within 30 mV of it. The IIP3 falls 2 dB once a sink leaves
+* saturation. The 225 um^2 hold the sinks' part of the offset sigma under
+* 2 mV.
+xsip bbip vsink vss vss sg13_lv_nmos w=150u l=1.5u ng=10
+xsin bbin vsink vss vss sg13_lv_nmos w=150u l=1.5u ng=10
+xsqp bbqp vsink vss vss sg13_lv_nmos w=150u l=1.5u ng=10
+xsqn bbqn vsink vss vss sg13_lv_nmos w=150u l=1.5u ng=10
 .ends load
