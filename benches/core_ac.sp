@@ -3,9 +3,9 @@ Current mirror gain bench of the mixer core
 .param vdd = 1.2
 .param iif = 1.14m
 * Each output carries a whole finger's DC here, against half of it in the
-* mixer, where every output takes each finger for a quarter period. Half the
-* mixer's load puts it at the mixer's output DC.
-.param rload = 550
+* mixer, where every output takes each finger for a quarter period and the
+* sinks take part of its DC. 370 ohm puts it at the mixer's output DC at tt.
+.param rload = 370
 
 * device under test
 xdut ifp ifn vcm hi lo2ip lo2in lo2qp lo2qn oip oin oqp oqn vdd 0 core
