@@ -6,10 +6,10 @@
 * fall, which flattens the gain over the corners. 261 um (1.80 kohm at tt)
 * holds 16.5 dB at ss_hot and ss_cold with 0.14 dB to spare, and 246 um
 * missed it at ss_hot.
-xrip bbip vss vss rsil w=1u l=261u
-xrin bbin vss vss rsil w=1u l=261u
-xrqp bbqp vss vss rsil w=1u l=261u
-xrqn bbqn vss vss rsil w=1u l=261u
+xrip bbip vss vss rsil w=1u l=266u
+xrin bbin vss vss rsil w=1u l=266u
+xrqp bbqp vss vss rsil w=1u l=266u
+xrqn bbqn vss vss rsil w=1u l=266u
 
 * current sinks
 * Ten fingers of the sink diode's unit in the bias block, 0.22 to 0.27 mA

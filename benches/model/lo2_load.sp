@@ -31,7 +31,7 @@ itonep ifp 0 sin(0 {iac/2} 490meg 0 0 0)
 itonen ifn 0 sin(0 {iac/2} 490meg 0 0 180)
 
 * LO2 of the benches, four phases of 25 percent
-.param lo2_overlap = 100p
+.param lo2_overlap = 80p
 vlo2ip l2ip 0 pulse({vdd} 0 30p 80p 80p {t1+lo2_overlap-80p} {t2})
 vlo2qn l2qn 0 pulse({vdd} 0 {t1+30p} 80p 80p {t1+lo2_overlap-80p} {t2})
 vlo2in l2in 0 pulse({vdd} 0 {2*t1+30p} 80p 80p {t1+lo2_overlap-80p} {t2})
