@@ -3,9 +3,9 @@
 
 * load resistors
 * rsil rises with temperature where the pair's Gm and the mirror's pole
-* fall, which flattens the gain over the corners. 261 um (1.80 kohm at tt)
-* holds 16.5 dB at ss_hot and ss_cold with 0.14 dB to spare, and 246 um
-* missed it at ss_hot.
+* fall, which flattens the gain over the corners. 266 um (1.84 kohm at tt)
+* holds 16.5 dB at ss_hot and ss_cold by 0.14 dB, and the two-tone's
+* -9 dBm at tt by 0.16 dB. 246 um missed 16.5 dB at ss_hot.
 xrip bbip vss vss rsil w=1u l=266u
 xrin bbin vss vss rsil w=1u l=266u
 xrqp bbqp vss vss rsil w=1u l=266u
