@@ -10,9 +10,9 @@ The first tone run gave a wanted tone of 0.2 nV, which the measurement script re
 
 At t = 0 both LO1 phases were low and both phases of each LO2 pair were high, because each pulse source started in its inactive level. The operating point therefore had no current in the quad or in any output branch, and the 50 ns settle began from a dead circuit. Each LO source in the testbench now starts in the state its waveform has at t = 0 (lo1n and lo2ip high, lo1p, lo2in and lo2qp low, lo2qn high), so one switch of every pair conducts at the operating point.
 
-## The high-range gain misses 16 dB
+## The high-range gain missed 16 dB
 
-The limit is at least 16 dB at every corner on the extracted core. Eight sizings have been tried, three with separate I and Q fingers and five with shared fingers, and the row stays on the pending list with its best figure.
+The limit is at least 16 dB at every corner on the extracted core. Eight sizings with rppd loads, three with separate I and Q fingers and five with shared fingers, left it at 13.1 dB at ss_hot. It is met since the loads got NMOS sinks, after the sizings of the last part of this entry.
 
 ### Separate I and Q fingers (first cut)
 
@@ -59,6 +59,64 @@ On the extracted core (`make twotone`) attempt 8 reads -8.4 to -9.1 dBm at every
 - The pair's Gm is 9.8 mS at ss_hot against 11.0 mS at tt, and its drain sits at 0.28 V, where its output conductance takes RF current from the quad.
 - The on switch is in triode at ss_hot, so the finger's switched capacitance loads the output (design review, finding 22).
 
+### rsil loads with sinks
+
+Without sinks the output DC is N I_d R / 2, so the load could not rise without the mirror giving up IIP3 dB for dB. An NMOS sink beside each rsil load now carries a fixed current mirrored from iref, and the load rises at the same output DC. Every sizing below is on the extracted core with the other blocks on the schematic. Each ran the tone bench (high range) and the two-tone bench at -40 dBm per tone at the four corners through `signoff sim`, the first five rows in a scratch configuration whose cells took the sizes as deck parameters and with the LO2 overlap of 40 ps, the last three on the committed cells (`signoff sim signoff/downmix.toml tone --corner tt,ss_cold,ss_hot,ff_cold --samples 0 --at hi=1` and the same with `twotone`, the overlap varied with `--at lo2_overlap`). The IIP3 is given for the lower and the upper product.
+
+| sizing | loads and sinks | gain tt / ss_cold / ss_hot / ff_cold | IIP3 tt / ss_cold / ss_hot / ff_cold |
+|---|---|---|---|
+| s1 | rsil 1/246 um, sinks 100/2 um from a 1:1 mirror, gate filter 10.4 kohm | 17.67 / 16.79 / 16.24 / 17.97 dB | -11.3 and -10.5 / -10.7 and -7.9 / -14.1 and -15.5 / -11.0 and -2.3 dBm (not valid, next entry) |
+| s2 | rsil 1/246 um, sinks 100/2 um, mirror 1.23, filter 0.55 kohm | 17.74 / 16.75 / 16.39 / 17.98 dB | -9.40 and -8.79 / -8.14 and -7.62 / -8.94 and -7.65 / -9.31 and -8.91 dBm |
+| s3 | rsil 1/261 um, sinks 100/2 um, mirror 1.3 | 18.10 / 17.03 / 16.90 / 18.32 dB | -9.20 and -8.56 / -8.35 and -7.67 / -8.97 and -7.66 / -9.23 and -8.79 dBm |
+| s4 | rsil 1/261 um, sinks 150/1.5 um, mirror 1.4 | 17.80 / 16.66 / 16.63 / 18.02 dB | -8.27 and -7.72 / -8.03 and -7.63 / -8.47 and -8.18 / -8.20 and -7.89 dBm |
+| s5 | as s4, mirror drawn as 5:7 | 17.79 / 16.64 / 16.64 / 18.00 dB | -8.12 and -7.64 / -8.13 and -7.70 / -8.51 and -7.72 / -8.20 and -7.69 dBm |
+| s5, 100 ps | as s5, LO2 overlap 100 ps | 17.64 / 16.57 / 16.52 / 17.86 dB | -8.86 and -8.29 / -7.83 and -7.35 / -8.97 and -7.96 / -8.72 and -8.23 dBm |
+| s5, 80 ps | as s5, LO2 overlap 80 ps | 17.68 / 16.57 / 16.55 / 17.89 dB | -8.69 and -7.85 / -7.80 and -7.43 / -8.66 and -7.82 / -8.48 and -7.76 dBm |
+| s6 (kept) | rsil 1/266 um, as s5, 80 ps | 17.78 / 16.68 / 16.64 / 18.00 dB | -8.84 and -8.08 / -7.92 and -7.41 / -8.83 and -7.86 / -8.60 and -7.98 dBm |
+
+In s2 and s3 the on LO2 switch was in triode at the two-tone's peak at tt, ss_hot and ff_cold, and the IIP3 missed -9.0 dBm at tt and ff_cold by 0.2 to 0.4 dB. s4 took 21 to 36 mV off the output DC and about 20 mV off the sinks' saturation voltage, which brought every switch margin positive and lifted the IIP3 by 0.3 to 1.0 dB. The sinks then carry 216 to 266 uA, 53 to 56 percent of each output's DC rather than the 35 to 40 percent first planned, because the output DC must sit under the switches' threshold at tt, ss_hot and ff_cold at once. The wider LO2 overlap of 80 ps (a later entry) cost about 0.1 dB of gain and up to 0.6 dB of IIP3 (at tt), because two switches share the finger's current while it lasts, and s6 took 0.1 dB of gain back with a longer load for 0.15 dB of IIP3 at tt. The sinks' share of the offset is about 1.9 mV: sixty sinks at tt, each its own mismatch draw with its drain at 0.33 V, carry 259 uA with a sigma of 1.01 uA, which gives sqrt(2) times 1.01 uA times 1.33 kohm (the rsil, the bench's 10 kohm and the sink's own 8.2 kohm in parallel).
+
+## The sinks' gate was still moving in the window
+
+In the first sizing with sinks (s1 above) the sinks' gate was filtered by 10.4 kohm of rppd against the sinks' gates (about 6 pF). The benches start from an operating point with the outputs at 0 and 0.9 V, which kicked the gate by 23 mV, and it was still moving by 10 mV in the 100 ns window. The image rejection fell to 53 to 68 dB and the IM3 slopes read 0.4 to 1.9. The filter is now rppd of 2/4 um (about 0.55 kohm), whose pole near 15 MHz settles within the 50 ns settle. Noise from the iref pin reaches the four sinks in common mode and leaves the differential outputs.
+
+## The IIP3 fell at ff_cold when the output DC was lowered
+
+A trial with sinks had lost 1 to 1.4 dB of two-tone IIP3 at ff_cold when the output DC was lowered. The cause is the sinks leaving saturation at the two-tone's trough. With 100/2 um sinks at ff_cold (extracted core, rsil 1/261 um, the sinks' current set by the mirror ratio kp, `signoff sim` of the two-tone with `--at kp=1.2,1.3,1.45,1.6` in a scratch configuration), lowering the output DC first raises the IIP3, because the on switch leaves triode, and then drops it by 2 dB once the least output falls under the sinks' saturation voltage. Ideal current sinks of the same current raise it by 1.5 dB over the same step in DC, and a 100 ps LO2 overlap leaves the drop as it is.
+
+| run | sinks | output DC | least output | sinks' saturation voltage | IIP3, lower and upper |
+|---|---|---|---|---|---|
+| kp 1.2 | 100/2 um | 0.328 V | 0.207 V | 0.153 V | -9.61 and -9.21 dBm |
+| kp 1.3 | 100/2 um | 0.310 V | 0.190 V | 0.156 V | -9.23 and -8.79 dBm |
+| kp 1.45 | 100/2 um | 0.284 V | 0.165 V | 0.161 V | -9.16 and -8.83 dBm |
+| kp 1.6 | 100/2 um | 0.259 V | 0.141 V | 0.166 V | -11.18 and -10.82 dBm |
+| 240 uA | ideal | 0.309 V | 0.182 V | | -9.87 and -9.44 dBm |
+| 284 uA | ideal | 0.259 V | 0.131 V | | -8.38 and -7.97 dBm |
+| kp 1.3, 100 ps overlap | 100/2 um | 0.312 V | 0.196 V | 0.156 V | -9.97 and -9.30 dBm |
+| kp 1.6, 100 ps overlap | 100/2 um | 0.261 V | 0.147 V | 0.166 V | -11.04 and -10.57 dBm |
+
+The sinks are now 150/1.5 um (W/L of 100), whose saturation voltage is 0.135 V at ff_cold at 266 uA, so the output DC can fall to about 0.28 V there with room left under the least output.
+
+## The LO2 handover broke before it made
+
+The LO2 phases overlapped low by 40 ps at vdd/2, but a PMOS switch whose source sits near 0.7 V conducts only once its gate is about a threshold under that. Over 100 ns no switch of a finger was past its threshold for 0.26 ns at tt and about 1 ns at ss_cold and ff_cold, and the finger's drain jumped 60 to 80 mV at each handover. The overlap is now a parameter of the benches' drive (lo2_overlap), and the tone bench prints each finger's least overdrive of its best switch and the overlap at the switches' threshold. With the rppd loads, 60 ps left 66 mV of overdrive at ss_cold and 80 ps 157 mV. With the sinks' lower output DC the finger sits lower, and 80 ps leaves 145 to 187 mV over the corners and an overlap of 25 to 33 ps at the threshold, so 80 ps ships. Each extra 20 ps costs about 0.05 dB of gain and up to 0.3 dB of two-tone IIP3.
+
+## The tail tank was tuned to 2.0 GHz
+
+The 22.3 um tank capacitor had been set by an AC sweep of the tail node (the entry on the tail resonance above), which reads the pair's low source impedance beside the tank. In the whole circuit the tank peaked near 2.04 GHz, and the pair's common-mode transconductance was 2.83 mS at 2.41 GHz. The ifpole bench now reads the pair's source currents from the drop across its degeneration resistors, for a differential and a common-mode drive and with the coil shorted, and the capacitor was tuned by the worst common-mode transconductance over 2.405 to 2.49 GHz at tt. At 18.5 um it is 0.86 mS at tt, against 16.1 mS with the coil shorted.
+
+## The ripple read zero as the mean of the four outputs
+
+The outputs' common mode at 960 MHz was first taken as the mean of all four outputs, which read about 0.01 mV while each output carries about 45 mV, because the I pair and the Q pair carry the ripple in antiphase. The tone bench now prints the larger of the I pair's and the Q pair's common mode.
+
+## The model's output DC read high with every switch on
+
+The model must read the loads and the finger's drain at the mixer's output DC, which the sinks now set. A first estimate held every LO2 switch on, so that each output took a quarter of each finger as it does on average, and read 0.478 V against 0.452 V from the tone bench (tt, a trial sizing), because four switches in parallel leave the finger higher and its channel-length modulation adds current. The estimate now keeps one switch of each finger on and puts two loads and half the bench's resistance on each on output, which carry a whole finger at the mixer's output DC. It read 0.451 V at the same sizing.
+
+## The LO2 switch wells are in neither netlist
+
+Each finger's four LO2 switches share an N-well of 25.4 by 6.1 um (155 um^2, 63 um of perimeter), tied to the finger, and the kit's Magic rules give a well no capacitance to the substrate. From the kit's N-well diode model (ddnwpsub, area and sidewall terms and its fixed corner term) it is about 35 fF a finger at 0.75 V of reverse bias (30.7 fF from area and perimeter alone), and an AC run of the kit's diode subcircuit gave 34.6 to 35.4 fF from 0.7 to 0.8 V. Added as 35 fF from each finger to vss in a scratch copy of the extracted core, it cost 0.063 dB of gain at tt (tone bench, rppd loads and the 40 ps overlap). It stays out of the netlists until the kit's extraction carries it.
+
 ## The low-range capacitance loaded the high range
 
 The plan builds the low-range capacitance from mirror units. Twenty units with their channel parked at vcm in the high range, so nominally off, still cost 1.7 dB of high-range gain in attempt 1, because a PMOS with its gate at the IF node and its channel at 0.6 V keeps a large depletion and overlap capacitance. The capacitance is now a cap_cmim whose bottom plate is grounded by an NMOS (Ron of 10 ohm at typical, 12 ohm at ss_cold) in the low range and floats in the high range. The cost is tracking: the step follows the cap_cmim's corners rather than the units' gate capacitance. The step bench gives 12.1 to 12.6 dB over the four corners with a 39 um square capacitor (schematic, single step runs per corner).
@@ -85,7 +143,7 @@ Doubling I_IF through the first cut's 144 um pair and 8 um quad left the pair's 
 
 ## The tail resonance moved to about 3 GHz
 
-The rppd degeneration (about 30 ohm, 10 um wide) has less capacitance to the substrate than the rsil it replaced, so the tail node lost capacitance and the tank's resonance rose from 2.44 GHz to about 3 GHz. The tank's cap_cmim was raised from 17.2 to 22.3 um square, which puts the peak near 2.45 GHz at tt (AC sweep of the tail node).
+The rppd degeneration (about 30 ohm, 10 um wide) has less capacitance to the substrate than the rsil it replaced, so the tail node lost capacitance and the tank's resonance rose from 2.44 GHz to about 3 GHz. The tank's cap_cmim was raised from 17.2 to 22.3 um square, which put the tail node's peak near 2.45 GHz at tt in an AC sweep of that node. That sweep misread the tank, which a later entry corrects.
 
 ## The gain step fell to 9.1 dB after the resize
 
