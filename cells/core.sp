@@ -30,7 +30,7 @@ xslpp bgp hi ifp vdd sg13_lv_pmos w=8u l=0.13u
 * An NMOS with the full supply on its gate grounds it in the low range. Left
 * floating in the high range, it loads the node only through its bottom
 * plate's junction.
-xclp ifp cbp cap_cmim w=49u l=49u
+xclp ifp cbp cap_cmim w=50u l=50u
 xscbp cbp hib vss vss sg13_lv_nmos w=64u l=0.13u ng=16
 
 * output finger, ifp side
@@ -53,7 +53,7 @@ xslnn bgn hib ifn vss sg13_lv_nmos w=4u l=0.13u
 xslnp bgn hi ifn vdd sg13_lv_pmos w=8u l=0.13u
 
 * low-range capacitance, ifn side
-xcln ifn cbn cap_cmim w=49u l=49u
+xcln ifn cbn cap_cmim w=50u l=50u
 xscbn cbn hib vss vss sg13_lv_nmos w=64u l=0.13u ng=16
 
 * output finger, ifn side

@@ -22,7 +22,7 @@ set inverter_n {1 0.13 1}
 set inverter_p {2 0.13 1}
 
 # Low-range capacitance and its switch
-set cap_side 49
+set cap_side 50
 set cap_switch {64 0.13 16}
 
 # Fingers of a dummy at a row's end, except in the mirror rows, whose dummies are whole units
