@@ -59,7 +59,7 @@ Findings
    * - 7
      - The I/Q gain budget had no room for the loads or for the spread of a 30-sample sigma.
      - minor
-     - The whole path is budgeted at 0.19 dB, and the loads are rsil 1 um wide.
+     - The whole path is budgeted at 0.19 dB. The first cut's loads were rsil 1 um wide, the shared-finger design's rppd 4 um wide, and the present loads are rsil of 1/266 um beside NMOS sinks.
      - iq_gain row.
      - 0.064 dB worst of mean plus or minus 3 sigma.
    * - 8
@@ -77,7 +77,7 @@ Findings
    * - 10
      - The gain step fell under 11 dB at ss_hot, because the high range lost more at 490 MHz than the low range.
      - serious
-     - In the low range a capacitance is switched onto each IF node, so that its admittance at 490 MHz is four times the high range's. It is a cap_cmim (39 um square) grounded by a 64 um NMOS, not a bank of mirror units, for the reason in the departures below. The vcm divider is rppd of 40 kohm a side. The low-range transmission gate misses its budget of Ron times load under 30 ps (about 60 ps at tt and 370 ps at ss_cold).
+     - In the low range a capacitance is switched onto each IF node, so that its admittance at 490 MHz is four times the high range's. It is a cap_cmim grounded by a 64 um NMOS (39 um square in the first cut, 49 um square since the shared fingers), not a bank of mirror units, for the reason in the departures below. The vcm divider is rppd of 40 kohm a side. The low-range transmission gate misses its budget of Ron times load under 30 ps (about 60 ps at tt and 370 ps at ss_cold).
      - gain_step row at every corner, with the step bench run at ss_hot.
      - step_db 12.10 dB (tt), 12.44 dB (ss_cold), 12.59 dB (ss_hot), 12.33 dB (ff_cold).
    * - 11
