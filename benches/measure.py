@@ -49,6 +49,8 @@ EDGE_VECTORS = ["rf_p", "rf_n", "bb_ip", "bb_in", "bb_qp", "bb_qn", "f_rf", "f_l
 STEP_VECTORS = ["rf_p", "rf_n", "bb_ip", "bb_in"]
 STARTUP_VECTORS = ["rf_p", "rf_n", "bb_ip", "bb_in", "bb_qp", "bb_qn"]
 TWOTONE_VECTORS = ["src_p", "src_n", "bb_ip", "bb_in", "bb_qp", "bb_qn"]
+HEADROOM_VECTORS = LO2_GATES + ["vth_sw", "vdss_sink"]
+OUTPUTS = ["bb_ip", "bb_in", "bb_qp", "bb_qn"]
 
 USAGE = """usage: measure.py tone [RAWFILE]
        measure.py edge [RAWFILE]
@@ -247,6 +249,25 @@ def handover_overlap(path, time, lows, drives, begin):
     return min(overlaps)
 
 
+def switch_margin(raw, late):
+    """Least margin of the on LO2 switch, |Vth| less its drain-to-gate
+    voltage, over the samples in late and both fingers.
+
+    The on switch of a finger is the one with the lowest gate, and its drain
+    is the output that it drives.
+    """
+    gates = np.array([raw[name][late] for name in LO2_GATES])
+    on = np.argmin(gates, axis=0)[np.newaxis]
+    gate_on = np.take_along_axis(gates, on, axis=0)[0]
+    threshold = np.abs(raw["vth_sw"][late])
+    margins = []
+    for drains in SWITCH_DRAINS.values():
+        drain = np.array([raw[name][late] for name in drains])
+        drain_on = np.take_along_axis(drain, on, axis=0)[0]
+        margins.append(np.min(threshold - (drain_on - gate_on)))
+    return min(margins)
+
+
 def tone(path):
     time, raw = load(path, TONE_VECTORS)
     grid, wave = resample(path, time, raw)
@@ -273,18 +294,6 @@ def tone(path):
     vdd = raw["vdd_v"][late]
     fingers = [vdd - raw[name][late] for name in ("f_p", "f_n")]
 
-    # Find the on switch of each finger at every sample, the one with the
-    # lowest gate, and its drain's margin to the threshold
-    gates = np.array([raw[name][late] for name in LO2_GATES])
-    on = np.argmin(gates, axis=0)[np.newaxis]
-    gate_on = np.take_along_axis(gates, on, axis=0)[0]
-    threshold = np.abs(raw["vth_sw"][late])
-    margins = []
-    for drains in SWITCH_DRAINS.values():
-        drain = np.array([raw[name][late] for name in drains])
-        drain_on = np.take_along_axis(drain, on, axis=0)[0]
-        margins.append(np.min(threshold - (drain_on - gate_on)))
-
     # Overdrive of every switch over the whole run, the finger being its
     # source and well
     all_gates = np.array([raw[name] for name in LO2_GATES])
@@ -309,7 +318,7 @@ def tone(path):
         "out_dc_v": np.mean(common),
         "min_gm_drain_v": min(raw["gd_p"][late].min(), raw["gd_n"][late].min()),
         "min_finger_vsd_v": min(finger.min() for finger in fingers),
-        "switch_margin_v": min(margins),
+        "switch_margin_v": switch_margin(raw, late),
         "input_loss_db": db(abs(a_source) / abs(a_rf)),
         "lo2_overdrive_p_v": overdrive[0],
         "lo2_overdrive_n_v": overdrive[1],
@@ -385,7 +394,11 @@ def dbm_available(amplitude):
 
 def twotone_level(path):
     time, raw = load(path, TWOTONE_VECTORS)
-    grid, wave = resample(path, time, raw)
+    return twotone_figures(path, time, raw)
+
+
+def twotone_figures(path, time, raw):
+    grid, wave = resample(path, time, {name: raw[name] for name in TWOTONE_VECTORS})
 
     # Input power of each tone
     source = wave["src_p"] - wave["src_n"]
@@ -423,9 +436,20 @@ def twotone_level(path):
 
 
 def twotone(path):
-    """IIP3 of both products at one level, and the worse of the two."""
-    figures = twotone_level(path)
+    """IIP3 of both products at one level and the worse of the two, then the
+    outputs' room under the LO2 switches and over the sinks."""
+    time, raw = load(path, TWOTONE_VECTORS + HEADROOM_VECTORS)
+    figures = twotone_figures(path, time, raw)
     figures["iip3_dbm"] = min(figures["iip3_low_dbm"], figures["iip3_high_dbm"])
+
+    # Read the extremes on the raw samples inside the window
+    late = time >= time[-1] - WINDOW
+    least = min(raw[name][late].min() for name in OUTPUTS)
+    vdsat = raw["vdss_sink"][late].max()
+    figures["switch_margin_v"] = switch_margin(raw, late)
+    figures["min_output_v"] = least
+    figures["sink_vdsat_v"] = vdsat
+    figures["sink_margin_v"] = least - vdsat
     return figures
 
 

@@ -456,6 +456,53 @@ def test_twotone_slope(tmp_path):
     assert values["iip3_high_dbm_low"] == pytest.approx(-4 - 2.5, abs=0.1)
 
 
+# Room under the LO2 switches and over the sinks
+
+# The deck's LO2 gates follow the tone deck's (lo2ip low from 0 ns, then
+# lo2qn, lo2in and lo2qp, each 5 ns), each with its own low level. Tones of
+# 3 mV move each output by less than 3 mV. One output pair sits high and the
+# other low, so the least switch margin and the least output lie on different
+# outputs. A rise of the saturation voltage and a dip on bbip come before the
+# window and must not count.
+HEADROOM_BASE = dict(tone1=3e-3, tone2=3e-3, lo2_ip_low=0.02, lo2_qn_low=0.04, lo2_in_low=0.06,
+                     lo2_qp_low=0.08, vth=-0.4, vdsat=0.12, vdsat_early=0.5, dip_early=0.3)
+
+
+@pytest.mark.parametrize("name, params, margin, least", [
+    # bbip 0.55 through lo2ip on fp, least output bbqn 0.43
+    ("margin_ip", dict(i_cm=0.5, i_offset=0.1, q_cm=0.45, q_offset=0.04), 0.4 + 0.02 - 0.55, 0.43),
+    # bbqn 0.55 through lo2qn on fp, least output bbip 0.43
+    ("margin_qn", dict(i_cm=0.45, i_offset=-0.04, q_cm=0.5, q_offset=-0.1), 0.4 + 0.04 - 0.55, 0.43),
+])
+def test_twotone_headroom(tmp_path, name, params, margin, least):
+    raw = make_twotone(tmp_path, name, **HEADROOM_BASE, **params)
+    values = figures("twotone", raw)
+    assert set(values) == {"p_in_dbm", "iip3_low_dbm", "iip3_high_dbm", "im3_low_dbv",
+                           "im3_high_dbv", "iip3_dbm", "switch_margin_v", "min_output_v",
+                           "sink_vdsat_v", "sink_margin_v"}
+    assert values["switch_margin_v"] == pytest.approx(margin, abs=4e-3)
+    assert values["min_output_v"] == pytest.approx(least, abs=4e-3)
+    assert values["sink_vdsat_v"] == pytest.approx(0.12, abs=1e-6)
+    assert values["sink_margin_v"] == pytest.approx(least - 0.12, abs=4e-3)
+    assert values["sink_margin_v"] == pytest.approx(values["min_output_v"] - 0.12, abs=1e-5)
+
+
+# Only the one-level bench needs the replicas and the LO2 gates, so the slope
+# and split benches still read a file without them.
+@pytest.mark.parametrize("name, vectors", [
+    ("no_vdss", ["vdss_sink"]),
+    ("no_vth", ["vth_sw"]),
+    ("no_gate", ["lo2_qp"]),
+    ("bare", ["lo2_ip", "lo2_qn", "lo2_in", "lo2_qp", "vth_sw", "vdss_sink"]),
+])
+def test_twotone_missing_vector(tmp_path, twotone_pair, name, vectors):
+    raw = make_twotone(tmp_path, name, drop=vectors, **twotone_params(-40, -10, -4))
+    message = assert_fails("twotone", raw)
+    assert message == f"measure: {raw}: missing vector {', '.join(vectors)}"
+    values = figures("twotone_slope", twotone_pair[0], raw)
+    assert values["slope_low"] == pytest.approx(3.0, abs=0.01)
+
+
 # The second tone is left out of the source, the outputs, or both.
 @pytest.mark.parametrize("name, params", [
     ("no_tone2", dict(src_amp2=0, tone2=0)),

@@ -152,7 +152,7 @@ The testbenches are plain ngspice decks in `benches/` that include `cells/downmi
 | tone | one range, set by `.param hi` | gain_db, gain_q_db, irr_db, iq_gain_db, iq_phase_deg, offset_i_mv, offset_q_mv, power_mw, out_dc_v, min_gm_drain_v, min_finger_vsd_v, switch_margin_v, input_loss_db, lo2_overdrive_p_v, lo2_overdrive_n_v, lo2_overdrive_v, lo2_overlap_th_ps, ripple_960_mv |
 | edge | the tone at one channel edge (`.param channel`, 2405 or 2480 MHz), LO1 at 0.8 times the channel, LO2 a quarter of LO1, RF 10 MHz above the channel, a 1 us window, high range (`make edges`, tt only) | f_rf_mhz, gain_db, gain_q_db, irr_db |
 | step | both ranges in one deck | gain_high_db, gain_low_db, step_db |
-| twotone | tones at 2.41 and 2.43 GHz, -45 and then -40 dBm each, high range | p_in_dbm, iip3_low_dbm, iip3_high_dbm, im3_low_dbv, im3_high_dbv (each once per level, ending in _low or _high), slope_low, slope_high |
+| twotone | tones at 2.41 and 2.43 GHz at -40 dBm each, high range, and at -45 and then -40 dBm in `twotone_slope` | p_in_dbm, iip3_low_dbm, iip3_high_dbm, im3_low_dbv, im3_high_dbv and iip3_dbm, then over the window switch_margin_v (as in the tone bench), min_output_v (the least of the four outputs), sink_vdsat_v (the saturation voltage of a replica sink, its gate on the sinks' gate and its drain at the mean of the outputs) and sink_margin_v (min_output_v less sink_vdsat_v). `twotone_slope` prints the first five once per level, ending in _low or _high, and slope_low and slope_high |
 | ifpole | AC sweeps with the LOs held in their t = 0 state, one range | if_pole_ghz (the -3 dB point of RF pins to IF nodes), if_loss_490_db (the gain at 10 MHz less the gain at 490 MHz, so a loss is positive), bypass_gate_pct (the bypass gates' differential swing over the IF nodes' at 490 MHz, printed in the high range only), gm_diff_ms, gm_cm_ms and gm_cm_band_ms (the pair's transconductances, see below), gm_cm_short_ms (gm_cm_ms with the tank's coil shorted) |
 | startup | a run from the operating point, then one whose supply ramps from 0 over 1 us and settles for 1 us more, each with the tone bench's window at its end | gain_op_db, gain_ramp_db, gain_shift_db, out_dc_op_v, out_dc_ramp_v, out_dc_shift_mv |
 | split_pair | a DC sweep of the pair alone, with an ideal tail current and its drains held at the quad's DC | pair_gm_ms, pair_iip3_dbm |
