@@ -329,7 +329,8 @@ def tone_deck(vdd):
         top = [line for line in file.read().splitlines() if not line.lower().startswith(".include")]
     includes = [f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}"]
     text = text.replace(".include ../cells/downmix.sp", "\n".join(includes + top))
-    text = text.replace(".include drive.inc", f".include {os.path.join(ROOT, 'benches', 'drive.inc')}")
+    text = re.sub(r"^\.include (\w+\.inc)$",
+                  lambda match: f".include {os.path.join(ROOT, 'benches', match.group(1))}", text, flags=re.M)
     if ".include ../" in text or "downmix.sp" in text or "\n.control" not in text:
         raise BenchError("benches/tone.sp: its includes or control block have changed")
 

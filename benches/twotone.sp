@@ -5,10 +5,7 @@ Two-tone bench of the downconversion mixer
 .include drive.inc
 .param arf2 = {arf}
 
-* LO2 switch replica for the threshold, as in tone.sp
-xrep repd 0 reps reps sg13_lv_pmos w=40u l=0.13u ng=10
-vreps reps 0 {vdd-0.45}
-vrepd repd 0 {vdd-0.65}
+.include replica.inc
 
 * sink replica for the saturation voltage
 * The same device as a load's sink. Its gate and drain are driven by ideal
