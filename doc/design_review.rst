@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who were given only the requirements and the plan. They worked concrete cases through it by hand and reported the faults that they could show. A second reading of the plan added one more case, and a third round, on the first landing, added findings 16 to 25 and moved the design to shared fingers on a four-phase LO2. This page keeps each finding with the fix that was taken and the test or run that covers it.
+The plan was reviewed before design work by reviewers who had no part in it and who were given only the requirements and the plan. They worked concrete cases through it by hand and reported the faults that they could show. A second reading of the plan added one more case, a third round, on the first landing, added findings 16 to 25 and moved the design to shared fingers on a four-phase LO2, and a fourth round, on the drawn core and the model, added findings 26 to 37 and moved the loads to rsil with NMOS sinks. This page keeps each finding with the fix that was taken and the test or run that covers it.
 
-The figures of findings 1 to 15 are those of the first cut (separate I and Q fingers on a 50 percent LO2, I_IF of 0.6 mA), from the schematic in the ``signoff run`` of ``make check`` (SIGNOFF OPEN, 926 s on 8 cores). They stay as the record of the change. The same checks on the present design are in the table after them. Figures of findings 16 to 25 come from the present design with its core drawn and extracted, in the runs that each row names.
+The figures of findings 1 to 15 are those of the first cut (separate I and Q fingers on a 50 percent LO2, I_IF of 0.6 mA), from the schematic in the ``signoff run`` of ``make check`` (SIGNOFF OPEN, 926 s on 8 cores). They stay as the record of the change. The same checks on the shared-finger design with rppd loads are in the table after them. Figures of findings 16 to 25 come from the shared-finger design with rppd loads and its core drawn and extracted (commit 74a74b0), in the runs that each row names, and stay as the record of that round. The fourth round gives the present design's figures.
 
 The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C).
 
@@ -111,10 +111,10 @@ Findings
      - One tone run at -30 dBm at ss_hot, high range.
      - Gain 10.79 dB against 10.88 dB at -40 dBm, and min_finger_vsd_v 0.295 V. The present gain is 6 dB under the plan's, so the single tone does not compress yet. The two-tone is not run.
 
-The checks of findings 1 to 15 on the present design
+The checks of findings 1 to 15 on the shared fingers
 ----------------------------------------------------
 
-These figures come from the extracted core in the ``signoff run`` of ``make check`` (SIGNOFF OPEN, in ``.ci/run`` on a clean clone), unless the row names another run.
+These figures come from the extracted core with the rppd loads in the ``signoff run`` of ``make check`` (SIGNOFF OPEN, in ``.ci/run`` on a clean clone of commit 74a74b0), unless the row names another run. The fourth round below gives the figures with the sinks.
 
 .. list-table::
    :header-rows: 1
@@ -225,10 +225,98 @@ Third round
      - split_back and split_switch at tt and ss_hot, ``make twotone``
      - See the split below.
 
+Fourth round
+------------
+
+The fourth round read the landing with the drawn core and the model, ran a fresh clone as a new user, and tried NMOS sinks beside the loads in scratch copies. Its findings moved the loads to rsil with sinks mirrored from iref and repaired the tail tank, the LO2 handover and the records. The figures here come from ``make check`` on commit cdc9958 (extracted core, the other blocks schematic), unless a row names another run. The same check ran in ``.ci/run`` on a clean clone of that commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 18 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Figure here
+   * - 26
+     - The tail tank was tuned to 2.0 GHz, because the sweep that set its capacitor read the tail node with the pair's low source impedance on it. The pair's common-mode transconductance was 2.83 mS at 2.41 GHz.
+     - serious
+     - The ifpole bench reads the pair's source currents under a differential and a common-mode drive and with the coil shorted, and the cap_cmim was tuned in the whole circuit for the least worst common-mode transconductance over 2.405 to 2.49 GHz. It is 18.5 um square.
+     - The tail_tank row of the project's own (worst common-mode transconductance in the band over its value with the coil shorted, at most 0.5) at every corner, and ``make edges`` at tt
+     - tank_ratio 0.053 (tt), 0.078 (ss_cold), 0.083 (ss_hot), 0.067 (ff_cold). gm_cm at 2.41 GHz is 0.85 to 1.15 mS against a gm_diff of 10.0 to 12.7 mS. At the channel edges (``make edges``, tt, on commit b6bc601, whose 49 um low-range capacitor moves the high range by 0.02 dB) the gain is 17.77 dB at 2405 MHz and 17.67 dB at 2480 MHz, with 81.7 and 82.1 dB of image rejection.
+   * - 27
+     - The LO2 handover broke before it made at the switches' threshold, because the 40 ps overlap was counted at vdd/2.
+     - serious
+     - The benches overlap the LO2 phases by 80 ps at vdd/2 (lo2_overlap in the drive file), and the tone bench prints each finger's least overdrive of its best switch and the overlap at the threshold. The port table states the overlap at the threshold.
+     - The lo2_handover row of the project's own (at least 50 mV) at every corner in both ranges
+     - lo2_overdrive_v 0.176 V (tt), 0.145 V (ss_cold), 0.187 V (ss_hot), 0.162 V (ff_cold), high range. The overlap at the threshold is 28.8, 26.6, 33.4 and 24.8 ps.
+   * - 28
+     - The outputs carry a 960 MHz common-mode ripple larger than the wanted tone, which no document stated.
+     - minor
+     - The tone bench prints the ripple of the I and the Q pair's common mode at 960 MHz, and the datasheet states it with the capacitance that would halve it.
+     - ripple_960_mv of the tone bench at every corner
+     - 45.4 mV (tt), 38.4 mV (ss_cold), 40.8 mV (ss_hot), 49.6 mV (ff_cold), high range. About 2 pF more on each output halves it (23.3 mV against 46.7 mV at tt with the rppd loads, tone bench with 4.1 pF on each output).
+   * - 29
+     - The gain row was reachable with sinks, and the output branch then set the IM3 where the on LO2 switch was in triode.
+     - serious
+     - rsil loads of 1/266 um with NMOS sinks of 150/1.5 um mirrored from iref, which carry 53 to 56 percent of each output's DC. The output DC sits under the switches' threshold at every corner. Eight sizings are recorded with gain and two-tone IIP3 at the four corners in the design notes.
+     - The gain row, the twotone row of the project's own and the offset rows
+     - Gain 17.76 dB (tt), 16.66 dB (ss_cold), 16.61 dB (ss_hot), 17.98 dB (ff_cold). Two-tone IIP3 at -40 dBm per tone, lower and upper product, -8.76 and -8.00 dBm (tt), -7.87 and -7.39 dBm (ss_cold), -8.88 and -7.76 dBm (ss_hot), -8.64 and -8.00 dBm (ff_cold). Offset sigma 2.66 mV (I) and 2.20 mV (Q), high range.
+   * - 30
+     - The gain step missed 11 dB at crossed corners, because the low-range cap_cmim follows the capacitor corner and not the PMOS one.
+     - minor
+     - None yet. The cap_cmim was widened from 49 to 50 um to centre the step at the locked corners after the loads and the LO2 overlap changed. A capacitance that tracks the mirror's gate capacitance is left for later work, and the crossed corners are listed as pending.
+     - ``make crossed`` (commit b6bc601, with the 49 um low-range capacitor)
+     - The step misses 11 dB at ss_cold_bcs (10.30 dB), ss_hot_bcs (10.76 dB) and fs_cold_low (10.80 dB), and the gain misses 16 dB at the same three (15.27, 15.53 and 15.82 dB), where the rsil loads are low and the sinks keep their current. The 50 um capacitor raises the step by 0.14 to 0.21 dB at the locked corners, where it is now 11.79, 11.72, 12.18 and 12.09 dB, so it would still miss 11 dB at those three crossings.
+   * - 31
+     - The binding IIP3 row is judged on a model that reads above the transistors.
+     - serious
+     - A row of the project's own holds the transistor two-tone at -40 dBm per tone, the worse of both products, to -10 dBm at every corner in CI.
+     - The twotone row
+     - -8.76 dBm (tt), -7.87 dBm (ss_cold), -8.88 dBm (ss_hot), -8.64 dBm (ff_cold), against the model's -6.88, -6.46, -6.93 and -6.88 dBm for its worse product. The agreement row stays pending (section on the model below).
+   * - 32
+     - Records did not match the design: the loads, the low-range capacitor, the pending list, the two-tone table's source, the high-range gain row judged in the low range by ``make``, and the LO2 switch wells that neither netlist holds.
+     - minor
+     - The loads are rsil again, and findings 7 and 10 above name the first cut's loads and capacitor as such. The pending list holds the IF pole and the bypass gate at both slow corners. The README's two-tone table comes from the two-tone row of the CI run. ``make`` runs each row only in its own range, prints the IF loss as a positive dB and the bypass gate in the high range only, and ends with a count of missed rows. The well capacitance and its cost are in the design notes.
+     - A read of the records at the next review
+     - The LO2 switch wells add about 35 fF to each finger (31 fF from area and perimeter, 4 fF from the kit model's corner term), which cost 0.063 dB of gain at tt in a scratch run with the rppd loads.
+   * - 33
+     - The LO2 switch row and the range rows had no dummies, and the mirror's centroid was common in x only.
+     - minor
+     - Every row has a tied-off dummy at each end. The diode, the fixed bypass unit and one of the switchable bypass units of each side are split into half units, one in each row, so every group's centroid lies at the same point in x and y.
+     - The layout plot, ``signoff run signoff/core.toml`` (DRC, LVS) and the 30-seed tone rows
+     - DRC 0 and LVS matched. merge_fingers drops 44 dummy fingers (32 before). The core is 10424 um^2 with the 50 um capacitors. I/Q gain within -0.037 and +0.035 dB and I/Q phase within 0.103 degrees at 3 sigma.
+   * - 34
+     - The output DC band could not hold over the rsil corners, because a sink that tracks the finger's DC keeps rsil's spread.
+     - serious
+     - The sinks carry a fixed current from iref, and the output DC has a window at each corner between the sinks' floor and the switches' ceiling.
+     - out_dc_v of the tone bench, and min_output_v, sink_vdsat_v and sink_margin_v of the two-tone bench, at every corner
+     - Output DC 0.327 V (tt), 0.265 V (ss_cold), 0.356 V (ss_hot), 0.285 V (ff_cold). At the two-tone's trough the least output stays over the sinks' saturation voltage by 63, 41, 79 and 35 mV.
+   * - 35
+     - The band's floor contradicted the switch's margin, because the switch's margin falls one for one as the output DC rises.
+     - serious
+     - Each corner's ceiling comes from the switch's threshold less the two-tone's peak and the ripple. The two-tone bench prints the switch margin at its own level.
+     - switch_margin_v of the two-tone bench at every corner
+     - -0.009 V (tt), +0.161 V (ss_cold), +0.007 V (ss_hot), -0.008 V (ff_cold), within the budget of -50 mV.
+   * - 36
+     - Sinks of little area would spend the offset budget.
+     - serious
+     - Sinks of 150/1.5 um (225 um^2) at a saturation voltage of 0.13 to 0.18 V, with W/L of 100 for the ff_cold floor.
+     - The offset rows at tt. ``make mismatch`` was not run at the other corners with the sinks.
+     - Offset sigma 2.66 mV (I) and 2.20 mV (Q) in the high range, 2.49 and 2.10 mV in the low range, within the budget of 4 mV. Sixty sinks at tt carry a current sigma of 1.01 uA, about 1.9 mV of differential offset.
+   * - 37
+     - The transistor IIP3 budget leaned on the model's error.
+     - serious
+     - The transistors' budget is -9.0 dBm, and the project's own two-tone row gates at -10 dBm.
+     - The twotone row and the model-agreement item of the pending list
+     - The worst product is -8.88 dBm (ss_hot), within the budget. The model reads 1.9 to 2.2 dB above the lower product and 0.9 to 1.9 dB above the upper.
+
 The IM3 split by stage
 ----------------------
 
-Each figure is the IIP3 in dBm available from the 100 ohm source, at -40 dBm per tone (the lower product, then the upper), except the switches, which are given as their output intercept because ideal finger currents have no input. The pair's figure comes from split_pair, a DC sweep with an ideal tail current. The back end's comes from split_back, with a linear transconductor of the pair's Gm at that corner (11.0 mS at tt, 9.8 mS at ss_hot) and the same I_IF. The switches' come from split_switch, with ideal finger currents of the shipped DC into the 40 um switches and the loads. The whole chain is ``make twotone``. Every figure here is on the extracted core, except the pair's, which is schematic.
+Each figure is the IIP3 in dBm available from the 100 ohm source, at -40 dBm per tone (the lower product, then the upper), except the switches, which are given as their output intercept because ideal finger currents have no input. The pair's figure comes from split_pair, a DC sweep with an ideal tail current, run on commit 74a74b0 (the pair has not changed since). The back end's comes from split_back, with a linear transconductor of the pair's Gm at that corner (11.0 mS at tt, 9.8 mS at ss_hot) and the same I_IF. The switches' come from split_switch, with ideal finger currents of the shipped DC (0.91 mA) into the 40 um switches and the loads with their sinks. split_chain keeps the pair biased and silent beside a linear 10.7 mS. These three ran through ``signoff sim`` on commit b6bc601, whose 49 um low-range capacitor leaves the high range within 0.02 dB. The whole chain is the twotone row of the CI run. Every figure here is on the extracted core, except the pair's, which is schematic.
 
 .. list-table::
    :header-rows: 1
@@ -240,23 +328,26 @@ Each figure is the IIP3 in dBm available from the 100 ohm source, at -40 dBm per
      - -2.5 dBm
      - -1.6 dBm
    * - Quad, mirror, switches and loads (split_back)
-     - -11.3 and -10.5 dBm (output intercept 4.1 to 6.2 dBV)
-     - -11.6 and -10.7 dBm
+     - -11.16 and -10.07 dBm (output intercept 7.2 and 9.6 dBV)
+     - -11.98 and -10.78 dBm (output intercept 5.9 and 8.8 dBV)
    * - Switches and loads alone (split_switch)
-     - output intercept 13.4 and 15.1 dBV
-     - output intercept 13.1 and 14.8 dBV
-   * - Whole chain (``make twotone``)
-     - -8.7 and -8.4 dBm (output intercept 3.9 and 5.1 dBV)
-     - -8.6 and -8.5 dBm (output intercept 2.0 and 3.0 dBV)
+     - output intercept 11.2 and 13.3 dBV
+     - output intercept 9.3 and 11.9 dBV
+   * - Quad, mirror, switches and loads behind the silent pair (split_chain)
+     - -8.71 and -7.09 dBm
+     - -9.59 and -7.83 dBm
+   * - Whole chain (twotone row)
+     - -8.76 and -8.00 dBm
+     - -8.88 and -7.76 dBm
 
-The mirror, with the quad before it, sets the IM3 of the back end, and the switches' intercept is about 9 dB above it. The back end alone misses its budget of -7.7 dBm by about 3 dB, and the whole chain is about 2 dB better than the back end alone. The pair's third-order term is compressive and partly cancels the mirror's, so the stage figures do not add, and the chain's IIP3 rests on that cancellation at every corner. A model that adds the stages' terms in power would read 2 to 3 dB low.
+The mirror, with the quad before it, still sets the IM3 of the back end. The switches' intercept now lies only 3.4 to 4 dB above the back end's, against about 9 dB with the rppd loads, because the load is 4.4 dB higher and the output branch swings further for the same finger current. At ss_hot the switches and loads alone come within 3.4 dB of the back end, which is why the output DC had to sit under the switches' threshold. The back end alone misses its budget of -7.5 dBm by about 3.5 dB, and the whole chain is about 2.5 to 3 dB better than the back end alone. The pair's third-order term is compressive and partly cancels the mirror's, so the stage figures do not add, and the chain's IIP3 rests on that cancellation at every corner.
 
-The lower product at -10 MHz of I + jQ shares its frequency with the image of the 2.41 GHz tone. The extracted core's image rejection is 79 to 87 dB, so at -45 dBm per tone the image lies within about 5 dB of the lower product and moves its reading by up to about 1 dB, which is why slope_low reads 2.6 to 3.3. The upper product has no such neighbour, and its slope reads 2.7 to 3.2.
+The lower product at -10 MHz of I + jQ shares its frequency with the image of the 2.41 GHz tone. With the rppd loads (``make twotone``, commit 74a74b0) the extracted core's image rejection was 79 to 87 dB, so at -45 dBm per tone the image lay within about 5 dB of the lower product and moved its reading by up to about 1 dB, which is why slope_low read 2.6 to 3.3. The upper product has no such neighbour, and its slope read 2.7 to 3.2. ``make twotone`` was not rerun with the sinks, and the CI run's two-tone row runs the -40 dBm level alone.
 
 The model against the transistors
 ---------------------------------
 
-The model bench (``benches/model_bench.py``, in every ``signoff run`` of ``make check``) simulates the blocks at each corner through the corner's header and netlist, with the core extracted, and runs the whole circuit's tone once. ``model/mixer.py`` turns the block results into figures. Its IIP3 adds as complex Volterra kernels the pair's gm3 from a DC sweep with an ideal tail, the quad's own IM3 from a two-tone into held IF nodes, the mirror node's nonlinear current and charge against its measured admittance, and the output branch, whose handed charge follows the on output through a cubic. The transistor column is ``make twotone`` on the extracted core at -40 dBm per tone, lower product then upper, and the same target prints the model's figures beside it.
+The model bench (``benches/model_bench.py``, in every ``signoff run`` of ``make check``) simulates the blocks at each corner through the corner's header and netlist, with the core extracted, and runs the whole circuit's tone once. ``model/mixer.py`` turns the block results into figures. Its IIP3 adds as complex Volterra kernels the pair's gm3 from a DC sweep with an ideal tail, the quad's own IM3 from a two-tone into held IF nodes, the mirror node's nonlinear current and charge against its measured admittance, and the output branch, whose handed charge follows the on output through a cubic. The loads are read at the mixer's output DC, which a block run with one LO2 switch of each finger on and two loads on each on output finds, and their small-signal resistance, noise and mismatch include the sinks. The transistor column is the twotone row of the same run, at -40 dBm per tone, lower product then upper. Every figure of this table comes from the ``.ci/run`` on a clean clone of commit cdc9958.
 
 .. list-table::
    :header-rows: 1
@@ -269,40 +360,40 @@ The model bench (``benches/model_bench.py``, in every ``signoff run`` of ``make 
      - Model gain and circuit gain
      - Gain error
    * - tt
-     - -8.7 and -8.4 dBm
-     - -7.3 and -6.7 dBm
-     - +1.40 and +1.66 dB
-     - 15.59 and 15.18 dB
-     - +0.41 dB
+     - -8.76 and -8.00 dBm
+     - -6.88 and -6.09 dBm
+     - +1.88 and +1.91 dB
+     - 18.20 and 17.76 dB
+     - +0.44 dB
    * - ss_cold
-     - -8.7 and -8.4 dBm
-     - -7.4 and -6.9 dBm
-     - +1.27 and +1.47 dB
-     - 15.53 and 15.16 dB
-     - +0.37 dB
+     - -7.87 and -7.39 dBm
+     - -6.02 and -6.46 dBm
+     - +1.85 and +0.93 dB
+     - 17.11 and 16.66 dB
+     - +0.46 dB
    * - ss_hot
-     - -8.6 and -8.5 dBm
-     - -7.3 and -7.0 dBm
-     - +1.29 and +1.45 dB
-     - 13.72 and 13.11 dB
-     - +0.61 dB
+     - -8.88 and -7.76 dBm
+     - -6.93 and -6.76 dBm
+     - +1.95 and +1.00 dB
+     - 17.28 and 16.61 dB
+     - +0.67 dB
    * - ff_cold
-     - -9.1 and -8.7 dBm
-     - -8.7 and -8.5 dBm
-     - +0.45 and +0.17 dB
-     - 16.63 and 16.40 dB
-     - +0.23 dB
+     - -8.64 and -8.00 dBm
+     - -6.42 and -6.88 dBm
+     - +2.22 and +1.13 dB
+     - 18.20 and 17.98 dB
+     - +0.22 dB
 
-The gain agrees within 0.61 dB at every corner, so the model_gain row is met. The IIP3 agrees within 1 dB at ff_cold only, and reads 1.3 to 1.7 dB high at the other three corners, so the agreement is on the pending list. The terms were checked one block at a time at tt with transients in a scratch folder. The mirror's kernel gives the IM3 of the core alone under IF current tones within 0.2 dB of IIP3 on the lower product and 1.3 dB on the upper. With the LO2 pairs switching into the loads as well, the mirror and output-branch terms give the output IM3 within 0.3 dB. The Volterra code itself reproduces a behavioural node of known polynomials within 0.3 percent. What the model misses lies ahead of the IF nodes. The split_chain bench keeps the pair biased and silent and adds a linear transconductance at its drains. It gives 2.0 dB less gain than the model with the same transconductance, and an IIP3 (-8.6 and -7.4 dBm at tt, -9.2 and -8.4 dBm at ss_hot, from the source) within 0.6 dB of the model's only because the lower IF current and the larger IM3 for it offset. The quad commutating into the live mirror node delivers less IF current and more IM3 than its held-node run and the IF-driven core predict, and the model holds no term for that interaction. The design notes give the four versions of the mirror's sweep that were run.
+The gain agrees within 0.67 dB at every corner, so the model_gain row is met. The IIP3 reads 1.85 to 2.22 dB high on the lower product and 0.93 to 1.91 dB on the upper, further off than with the rppd loads (1.3 to 1.7 dB), so the agreement stays on the pending list. Two terms are missing. The first is the quad commutating into the live mirror node, which delivers less IF current and more IM3 than its held-node run and the IF-driven core predict (design notes, on the mirror's IIP3). The second is new with the sinks: at the two-tone's trough the least output comes within 35 to 79 mV of the sinks' saturation voltage, and the model's output branch, swept with ideal resistors on the outputs, holds no term for it. With the rppd loads the terms were checked one block at a time at tt: the mirror's kernel gave the IM3 of the core alone under IF current tones within 0.2 dB of IIP3 on the lower product, and the mirror and output-branch terms gave the output IM3 within 0.3 dB with the LO2 pairs switching into the loads. These checks were not repeated with the sinks.
 
-The iip3 row is met on the model at every corner (-7.3 to -8.7 dBm), and the transistor two-tone meets the same limit (-8.4 to -9.1 dBm). The stretch row of -6 dBm is missed on both. The noise figure is an estimate from .noise of each block, with white noise folded over the odd LO harmonics and the switches' commutation noise left out: 15.1 dB (tt), 14.8 dB (ss_cold), 16.8 dB (ss_hot) and 13.4 dB (ff_cold), against the stretch row's 14 dB. The model's offset and I/Q sigmas count the loads' mismatch alone (a 30-instance draw of the load cell at each corner). They give an offset sigma of 1.04 to 1.14 mV against 1.79 to 2.07 mV from the 30-seed tone runs, an I/Q gain sigma of 0.013 to 0.014 dB against 0.012 to 0.017 dB, and an I/Q phase sigma of 0.017 to 0.018 degrees against 0.012 to 0.083 degrees (0.057 at tt), so the switches' and fingers' mismatch, which the model leaves out, sets the offset's rest and most of the phase error.
+The iip3 row is met on the model at every corner (-6.46 to -6.93 dBm), and the transistor two-tone meets the same limit (-7.87 to -8.88 dBm). The stretch row of -6 dBm is missed on both. The noise figure is an estimate from .noise of each block, with white noise folded over the odd LO harmonics and the switches' commutation noise left out: 15.2 dB (tt), 15.0 dB (ss_cold), 16.9 dB (ss_hot) and 13.5 dB (ff_cold), against the stretch row's 14 dB. The model's offset and I/Q sigmas count the loads' and sinks' mismatch alone (a 30-instance draw of the load cell at each corner, the sinks' gate held at the bias's DC). They give an offset sigma of 1.72 to 1.87 mV against 2.66 mV (I) and 2.20 mV (Q) from the 30-seed tone runs at tt, an I/Q gain sigma of 0.006 to 0.007 dB against 0.012 dB, and an I/Q phase sigma of 0.008 to 0.011 degrees against 0.032 degrees, so the switches' and fingers' mismatch, which the model leaves out, sets the rest.
 
-The planted model fault names the pair's sources on the tail, so the pair runs without its degeneration. The model's IIP3 then falls to -13.2 dBm at ss_cold and -10.2 dBm at ss_hot, and ``signoff run`` catches it on the iip3 row.
+The planted model fault names the pair's sources on the tail, so the pair runs without its degeneration, and ``signoff run`` catches it on the iip3 row.
 
 Mismatch at every corner
 ------------------------
 
-``make mismatch`` runs the 30-seed tone bench in both ranges at the four corners on the extracted core. The specification's mismatch rows are judged at tt alone, and every corner holds them with wide margins.
+``make mismatch`` runs the 30-seed tone bench in both ranges at the four corners on the extracted core. The specification's mismatch rows are judged at tt alone, and every corner held them with wide margins with the rppd loads (commit 74a74b0). ``make mismatch`` was not rerun with the sinks, whose figures at tt are in the fourth round (finding 36).
 
 .. list-table::
    :header-rows: 1
@@ -346,7 +437,7 @@ Mismatch at every corner
 Crossed corners
 ---------------
 
-The locked corners pair slow transistors with slow passives and fast with fast. ``make crossed`` runs the tone, step and IF pole benches, high range, on the extracted core, at eight crossings that the supply and temperature ranges allow: fast and hot at low supply, slow and cold at high supply, the passives against the transistors, and the kit's skewed sf and fs processes. Every block converts at every crossing. The gain step misses 11 dB at ss_cold_bcs, ss_hot_bcs and fs_cold_low, because the low-range cap_cmim follows the capacitor corner and the diode's gm the PMOS corner, so the step is on the pending list for those crossings. The gain row misses 16 dB at every crossing but ss_cold_high and ff_cold_wcs, as at the locked corners. With the slow passives the output DC rises to 0.52 V (ff_hot_low_wcs) and 0.56 V (ff_cold_wcs), where the finger still keeps 0.35 V or more. The bypass gates carry 2.28 percent and 2.11 percent of the IF swing at ss_cold_bcs and ss_hot_bcs.
+The locked corners pair slow transistors with slow passives and fast with fast. ``make crossed`` runs the tone, step and IF pole benches, high range, on the extracted core, at eight crossings that the supply and temperature ranges allow: fast and hot at low supply, slow and cold at high supply, the passives against the transistors, and the kit's skewed sf and fs processes. These figures come from ``make crossed`` on commit b6bc601, with the 49 um low-range capacitor, whose widening to 50 um raised the step by 0.14 to 0.21 dB at the locked corners. Every block converts at every crossing. The rsil loads follow the resistor corner while the sinks keep their current, so the output DC spreads from 0.19 V (ss_cold_bcs) to 0.42 V (ff_hot_low_wcs). With fast resistors under slow transistors (ss_cold_bcs, ss_hot_bcs, fs_cold_low) the gain misses 16 dB and the step misses 11 dB, which the pending list states. With slow resistors under fast transistors the on switch goes into triode (-0.18 V at ff_hot_low_wcs), and the image rejection falls to 73 dB there. The bypass gates carry 2.29 and 2.10 percent of the IF swing at ss_cold_bcs and ss_hot_bcs.
 
 .. list-table::
    :header-rows: 1
@@ -358,94 +449,94 @@ The locked corners pair slow transistors with slow passives and fast with fast. 
      - Image rejection
      - Output DC
      - Least finger Vsd
-     - Least pair drain
+     - Switch margin
      - Bypass gate (percent)
      - IF pole
    * - ff_hot_low
      - ff, 1.08 V, 85 C, passives bcs
-     - 13.19 dB
-     - 11.45 dB
-     - 82 dB
-     - 0.424 V
-     - 0.394 V
-     - 0.379 V
+     - 16.63 dB
+     - 11.42 dB
+     - 83 dB
+     - 0.321 V
+     - 0.434 V
+     - -0.071 V
      - 1.03
      - 0.72 GHz
    * - ff_hot_low_wcs
      - ff, 1.08 V, 85 C, passives wcs
-     - 13.19 dB
-     - 12.29 dB
-     - 81 dB
-     - 0.523 V
-     - 0.352 V
-     - 0.372 V
+     - 16.57 dB
+     - 12.25 dB
+     - 73 dB
+     - 0.425 V
+     - 0.411 V
+     - -0.176 V
      - 1.03
-     - 0.73 GHz
+     - 0.74 GHz
    * - ss_cold_bcs
      - ss, 1.08 V, -20 C, passives bcs
-     - 14.20 dB
-     - 10.42 dB
-     - 86 dB
-     - 0.330 V
-     - 0.288 V
-     - 0.262 V
-     - 2.28
+     - 15.27 dB
+     - 10.30 dB
+     - 85 dB
+     - 0.193 V
+     - 0.303 V
+     - +0.264 V
+     - 2.29
      - 0.70 GHz
    * - ss_hot_bcs
      - ss, 1.08 V, 85 C, passives bcs
-     - 12.37 dB
-     - 10.87 dB
-     - 87 dB
-     - 0.362 V
-     - 0.309 V
-     - 0.286 V
-     - 2.11
+     - 15.53 dB
+     - 10.76 dB
+     - 85 dB
+     - 0.266 V
+     - 0.324 V
+     - +0.125 V
+     - 2.10
      - 0.64 GHz
    * - ff_cold_wcs
      - ff, 1.32 V, -20 C, passives wcs
-     - 16.30 dB
-     - 12.50 dB
-     - 83 dB
-     - 0.562 V
-     - 0.518 V
-     - 0.553 V
+     - 18.95 dB
+     - 12.72 dB
+     - 77 dB
+     - 0.386 V
+     - 0.603 V
+     - -0.083 V
      - 0.63
      - 0.87 GHz
    * - ss_cold_high
      - ss, 1.32 V, -20 C, passives wcs
-     - 16.85 dB
-     - 11.79 dB
-     - 81 dB
-     - 0.499 V
-     - 0.462 V
-     - 0.463 V
-     - 1.70
+     - 18.49 dB
+     - 11.75 dB
+     - 85 dB
+     - 0.339 V
+     - 0.495 V
+     - +0.098 V
+     - 1.71
      - 0.77 GHz
    * - sf_hot_low
      - sf, 1.08 V, 85 C, passives typical
-     - 13.74 dB
-     - 11.98 dB
-     - 81 dB
-     - 0.444 V
-     - 0.370 V
-     - 0.316 V
-     - 1.76
+     - 17.29 dB
+     - 11.93 dB
+     - 84 dB
+     - 0.350 V
+     - 0.403 V
+     - -0.070 V
+     - 1.75
      - 0.69 GHz
    * - fs_cold_low
      - fs, 1.08 V, -20 C, passives typical
-     - 14.46 dB
-     - 10.89 dB
+     - 15.81 dB
+     - 10.80 dB
      - 87 dB
-     - 0.400 V
-     - 0.296 V
-     - 0.308 V
-     - 1.35
+     - 0.243 V
+     - 0.322 V
+     - +0.176 V
+     - 1.36
      - 0.74 GHz
 
 The main trade
 --------------
 
-The first cut's numbers of the trade between the IF pole and the matching (I_IF of 0.59 mA a side, output units of 12/0.18 um, separate I and Q fingers) were an IF pole of 0.47 GHz, 13.3 dB of gain and 12.10 dB of step at tt, and 3-sigma I/Q gain errors within 0.064 dB (tone bench, 30 samples, schematic). The present design's trade is that of gain against the two-tone IIP3. These figures are at tt, high range, on the extracted core.
+The first cut's numbers of the trade between the IF pole and the matching (I_IF of 0.59 mA a side, output units of 12/0.18 um, separate I and Q fingers) were an IF pole of 0.47 GHz, 13.3 dB of gain and 12.10 dB of step at tt, and 3-sigma I/Q gain errors within 0.064 dB (tone bench, 30 samples, schematic). The present design's trade is that of gain against the two-tone IIP3. These figures are at tt, high range, on the extracted core, from the ``.ci/run`` on a clean clone of commit cdc9958 unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -454,22 +545,25 @@ The first cut's numbers of the trade between the IF pole and the matching (I_IF 
      - Value
      - Source
    * - IF pole at the diode node
-     - 0.74 GHz high range (1.71 dB lost at 490 MHz), 0.43 GHz low range
-     - ifpole bench, an AC sweep of the whole circuit with the LOs held in their t = 0 state, RF pins to IF nodes
+     - 0.73 GHz high range (1.73 dB lost at 490 MHz), 0.42 GHz low range
+     - ifpole bench, an AC sweep of the whole circuit with the LOs held in their t = 0 state, RF pins to IF nodes (``signoff sim signoff/downmix.toml ifpole --at hi=1,0``, commit cdc9958)
    * - Mirror current gain at 490 MHz, core alone
-     - 8.1 dB (ideal 12.04 dB)
+     - 8.24 dB (ideal 12.04 dB)
      - core_ac bench of ``signoff/core.toml``
+   * - Load and sink
+     - rsil of about 1.84 kohm beside a sink of about 252 uA, 1.48 kohm in all at baseband with the sink's output resistance
+     - model bench
    * - High-range gain
-     - 15.18 dB
+     - 17.76 dB
      - tone bench
    * - Two-tone IIP3, -40 dBm per tone
-     - -8.7 dBm (lower product), -8.4 dBm (upper product)
-     - ``make twotone``
+     - -8.76 dBm (lower product), -8.00 dBm (upper product)
+     - twotone row
    * - Gain step
-     - 11.66 dB
+     - 11.79 dB
      - step bench
    * - I/Q gain mismatch, mean plus or minus 3 sigma
-     - -0.038 to +0.031 dB (high), -0.041 to +0.033 dB (low)
+     - -0.036 to +0.033 dB (high), -0.037 to +0.035 dB (low)
      - tone bench, 30 samples
 
 Departures from the specification's wording
@@ -479,6 +573,6 @@ The range is switched on the diode side, not by switched output fingers. With sw
 
 I and Q share one finger of four units a side through four PMOS switches on a four-phase 25 percent LO2, rather than having separate fingers on a 50 percent LO2. With separate fingers the gain row could not be reached, because the IF pole is the units' fT over the unit gates on the node (finding 16). Sharing the finger halves the gates on each IF node and the DC in each load, so the load can double for the same output DC. The second conversion is 3 dB weaker (sqrt(2)/pi against 2/pi), which leaves about 3 dB of net gain, and the I/Q gain match depends on the switches and loads alone. The divide-by-four that will drive LO2 makes the four phases directly.
 
-The current scale I_IF is about 1.14 mA a side at tt, not the stated 0.6 mA, and the diode keeps a fifth of it through one fixed bypass unit a side, not 0.15 mA. The pair needs the current, with about 30 ohm of rppd degeneration, for its own IIP3 (-2.5 dBm alone at tt against -8.1 dBm at 0.6 mA and 5 ohm), and the fixed unit holds the mirror's current density. The supply power is 5.12 mW at tt, under the limit of 9 mW.
+The current scale I_IF is about 1.14 mA a side at tt, not the stated 0.6 mA, and the diode keeps a fifth of it through one fixed bypass unit a side, not 0.15 mA. The pair needs the current, with about 30 ohm of rppd degeneration, for its own IIP3 (-2.5 dBm alone at tt against -8.1 dBm at 0.6 mA and 5 ohm), and the fixed unit holds the mirror's current density. The supply power is 5.30 mW at tt, under the limit of 9 mW.
 
-The plan builds the low-range capacitance from mirror units so that it tracks their gate capacitance. Mirror units parked off in the high range still loaded the IF node and cost 1.7 dB of high-range gain in the first cut, so the capacitance is a cap_cmim. Its tracking is the step bench's to show. It holds the step within 11.63 to 12.07 dB over the four corners, and misses 11 dB at three crossed corners where the capacitor and the PMOS corners part (``make crossed``), which the pending list states.
+The plan builds the low-range capacitance from mirror units so that it tracks their gate capacitance. Mirror units parked off in the high range still loaded the IF node and cost 1.7 dB of high-range gain in the first cut, so the capacitance is a cap_cmim. Its tracking is the step bench's to show. It holds the step within 11.72 to 12.18 dB over the four corners, and misses 11 dB at three crossed corners where the capacitor and the PMOS corners part and the rsil loads are low (``make crossed``), which the pending list states.

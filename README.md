@@ -1,12 +1,12 @@
 # scout-downmix
 
-scout-downmix is a two-step downconversion mixer for a 2.4 GHz IEEE 802.15.4 receiver in IHP SG13G2. It takes the LNA's differential RF to quadrature baseband through a 480 MHz IF. A degenerated NMOS pair converts the RF voltage to current, an NMOS quad driven at 1.92 GHz moves it to IF, and a PMOS current mirror amplifies the IF current by N = 4 (high range) or N = 1 (low range). Each IF side has one output finger of four mirror units, which I and Q share: four PMOS switches on a four-phase 25 percent LO2 at 480 MHz pass its current in turn to bbip, bbqn, bbin and bbqp, into rppd loads to ground. The mirror takes the place of the usual I-V and V-I pair between the two switching stages, and bypass units beside each diode carry four fifths of the IF DC, so that the DC is not scaled by N.
+scout-downmix is a two-step downconversion mixer for a 2.4 GHz IEEE 802.15.4 receiver in IHP SG13G2. It takes the LNA's differential RF to quadrature baseband through a 480 MHz IF. A degenerated NMOS pair converts the RF voltage to current, an NMOS quad driven at 1.92 GHz moves it to IF, and a PMOS current mirror amplifies the IF current by N = 4 (high range) or N = 1 (low range). Each IF side has one output finger of four mirror units, which I and Q share: four PMOS switches on a four-phase 25 percent LO2 at 480 MHz pass its current in turn to bbip, bbqn, bbin and bbqp. Each output has an rsil load to ground and, beside it, an NMOS sink mirrored from iref that carries about half of the output's DC. The mirror takes the place of the usual I-V and V-I pair between the two switching stages, and bypass units beside each diode carry four fifths of the IF DC, so that the DC is not scaled by N. The sinks let the load rise without raising the output DC, so the gain rises without the mirror giving up IIP3.
 
 ```
- rfp,rfn --[gm]--+--[quad]-- ifp,ifn --[core: diode + 4 bypass units | one finger a side | 8 LO2 switches]-- bbip,bbin,bbqp,bbqn --[load]-- vss
-                 |   lo1p,lo1n            vcm, hi                    lo2ip,lo2qn,lo2in,lo2qp (25 percent)
-             tail[tank]
- iref --[bias]-- gm gate bias, vcm (filtered common mode of ifp and ifn)
+ rfp,rfn --[gm]--+--[quad]-- ifp,ifn --[core: diode + 4 bypass units | one finger a side | 8 LO2 switches]-- bbip,bbin,bbqp,bbqn --[load: rsil | NMOS sink]-- vss
+                 |   lo1p,lo1n            vcm, hi                    lo2ip,lo2qn,lo2in,lo2qp (25 percent)                    |
+             tail[tank]                                                                                                     |
+ iref --[bias]-- gm gate bias, sink gate (vsink) -------------------------------------------------------------------------+, vcm (filtered common mode of ifp and ifn)
 ```
 
 The circuit is hand-written SPICE on the PDK's sg13_lv devices, one subcircuit a file in `cells/`. Every block is on transistors. The core (mirror, bypass units, range switches, low-range capacitance and LO2 switches) is drawn by `layout/core.tcl`, and every row is simulated on its extracted netlist. The other blocks stay schematic. The tail tank's coil is an ideal inductor with the series resistance of a Q of 8, because the PDK has no inductor model.
@@ -15,91 +15,82 @@ The circuit is hand-written SPICE on the PDK's sg13_lv devices, one subcircuit a
 
 ## Results
 
-Every figure of the first table comes from the `signoff run` of `make check` in `.ci/run` on a clean clone of this design (SIGNOFF OPEN), with the core extracted and the other blocks schematic. Its source column says whether a figure comes from the transistors or from the Python model, whose parameters the model bench simulates at each corner in the same run. The datasheet (`doc/datasheet.md`) gives every row with its run, and the IP's ports, operating conditions, curves and area. Signoff's own table calls such a figure "on the schematic", because the blocks around the core are. A range is selected by the `hi` pin (1: N = 4, 0: N = 1). Rows with samples use 30 fixed mismatch seeds at the typical corner.
+Every figure of the first table comes from the `signoff run` of `make check` in `.ci/run` on a clean clone of commit cdc9958 (SIGNOFF OPEN), with the core extracted and the other blocks schematic. Its source column says whether a figure comes from the transistors or from the Python model, whose parameters the model bench simulates at each corner in the same run. Signoff's own table calls such a figure "on the schematic", because the blocks around the core are. A range is selected by the `hi` pin (1: N = 4, 0: N = 1). Rows with samples use 30 fixed mismatch seeds at the typical corner. The last three binding rows are the project's own.
 
 | row | limit | worst figure | where | source | status |
 |---|---|---|---|---|---|
-| function_tt: image rejection at tt, both ranges | at least 20 dB | 80.8 dB | tt, high range | extracted core | met |
-| function: image rejection at every corner, both ranges | at least 20 dB | 78.8 dB | ff_cold, high range | extracted core | met |
-| gain: conversion gain, RF pins to differential I, high range | at least 16 dB | 13.1 dB (15.2 dB at tt, 15.2 dB at ss_cold, 16.4 dB at ff_cold) | ss_hot | extracted core | missed, pending |
-| gain_step | 11 to 13 dB | 11.63 dB (11.66 dB at tt, 12.07 dB at ss_hot, 11.89 dB at ff_cold) | ss_cold | extracted core | met |
-| offset_i: sigma of the I output offset | at most 8 mV | 2.07 mV | tt, high range | extracted core | met |
-| offset_q: sigma of the Q output offset | at most 8 mV | 1.79 mV | tt, high range | extracted core | met |
-| iq_gain: mean plus or minus 3 sigma | within 0.25 dB | -0.041 dB | tt, low range | extracted core | met |
-| iq_phase: mean plus or minus 3 sigma | within 2 degrees | +0.177 degrees | tt, high range | extracted core | met |
-| power | at most 9 mW | 5.12 mW | tt, high range | extracted core | met |
-| iip3 (model) | at least -10 dBm | -8.7 dBm (-7.3 dBm at tt) | ff_cold | model | met |
-| model_gain (model against circuit) | within 1 dB | +0.61 dB (+0.23 to +0.41 dB elsewhere) | ss_hot | model and extracted core | met |
-| iip3_stretch (model) | at least -6 dBm | -8.7 dBm | ff_cold | model | stretch, missed |
-| nf_dsb (estimate from .noise) | at most 14 dB | 16.8 dB (15.1 dB at tt, 13.4 dB at ff_cold) | ss_hot | model | stretch, missed |
+| function_tt: image rejection at tt, both ranges | at least 20 dB | 76.2 dB | tt, low range | extracted core | met |
+| function: image rejection at every corner, both ranges | at least 20 dB | 76.2 dB | tt, low range | extracted core | met |
+| gain: conversion gain, RF pins to differential I, high range | at least 16 dB | 16.61 dB (17.76 dB at tt, 16.66 dB at ss_cold, 17.98 dB at ff_cold) | ss_hot | extracted core | met |
+| gain_step | 11 to 13 dB | 11.72 dB (11.79 dB at tt, 12.18 dB at ss_hot, 12.09 dB at ff_cold) | ss_cold | extracted core | met |
+| offset_i: sigma of the I output offset | at most 8 mV | 2.66 mV | tt, high range | extracted core | met |
+| offset_q: sigma of the Q output offset | at most 8 mV | 2.20 mV | tt, high range | extracted core | met |
+| iq_gain: mean plus or minus 3 sigma | within 0.25 dB | -0.037 dB | tt, low range | extracted core | met |
+| iq_phase: mean plus or minus 3 sigma | within 2 degrees | +0.103 degrees | tt, high range | extracted core | met |
+| power | at most 9 mW | 5.30 mW | tt, high range | extracted core | met |
+| iip3 (model) | at least -10 dBm | -6.93 dBm (-6.88 dBm at tt) | ss_hot | model | met |
+| model_gain (model against circuit) | within 1 dB | +0.67 dB (+0.22 to +0.46 dB elsewhere) | ss_hot | model and extracted core | met |
+| twotone: transistor two-tone IIP3, -40 dBm per tone, worse product | at least -10 dBm | -8.88 dBm (-8.76 dBm at tt) | ss_hot | extracted core | met |
+| lo2_handover: least overdrive of each finger's best LO2 switch | at least 50 mV | 145 mV | ss_cold, high range | extracted core | met |
+| tail_tank: worst common-mode transconductance in the band over its value with the coil shorted | at most 0.5 | 0.083 | ss_hot | extracted core | met |
+| iip3_stretch (model) | at least -6 dBm | -6.93 dBm | ss_hot | model | stretch, missed |
+| nf_dsb (estimate from .noise) | at most 14 dB | 16.9 dB (15.2 dB at tt, 13.5 dB at ff_cold) | ss_hot | model | stretch, missed |
 
-The core's own configuration (`signoff/core.toml`) gives DRC 0, LVS matched, 10122 um^2 of area and the core_ac row (the finger's current over the IF current at 490 MHz, at least 8 dB): 8.07 dB at tt, 7.05 dB at ss_hot and 8.69 dB at ff_cold, so it is pending at ss_hot. Limits that are not met yet, design budgets that are missed, and every part of the specification not built yet are listed in `signoff/pending`, which `make check` prints at its end.
+The core's own configuration (`signoff/core.toml`) gives DRC 0, LVS matched, 10424 um^2 of area and the core_ac row (the finger's current over the IF current at 490 MHz, at least 8 dB): 8.24 dB at tt, 7.20 dB at ss_hot and 8.95 dB at ff_cold, so it is pending at ss_hot. Limits that are not met yet, design budgets that are missed, and every part of the specification not built yet are listed in `signoff/pending`, which `make check` prints at its end.
 
-The design's main trade is gain against the two-tone IIP3. The same CI run's tone bench and `make twotone` give these figures on the extracted core, high range. The IIP3 is in dBm available from the 100 ohm source at -40 dBm per tone, for the lower product (2.39 GHz) and the upper one (2.45 GHz), with the slopes between -45 and -40 dBm.
+The design's main trade is gain against the two-tone IIP3. The same CI run gives these figures on the extracted core, high range, from the tone bench and the two-tone row. The IIP3 is in dBm available from the 100 ohm source at -40 dBm per tone, for the lower product (2.39 GHz) and the upper one (2.45 GHz). The switch margin and the sinks' margin are read over the two-tone's window: the on LO2 switch's threshold less its drain-to-gate voltage at the peak, and the least output less the sinks' saturation voltage at the trough.
 
-| corner | gain | two-tone IIP3, lower and upper | slopes | input loss | output DC | least finger Vsd | switch margin | least pair drain |
+| corner | gain | two-tone IIP3, lower and upper | output DC | switch margin | least output | sinks' saturation voltage | sinks' margin | input loss |
 |---|---|---|---|---|---|---|---|---|
-| tt | 15.18 dB | -8.7 and -8.4 dBm | 2.6 and 2.9 | 1.60 dB | 0.457 V | 0.427 V | -0.110 V | 0.416 V |
-| ss_cold | 15.16 dB | -8.7 and -8.4 dBm | 2.8 and 2.7 | 1.64 dB | 0.417 V | 0.270 V | +0.033 V | 0.255 V |
-| ss_hot | 13.11 dB | -8.6 and -8.5 dBm | 3.3 and 3.2 | 1.60 dB | 0.452 V | 0.291 V | -0.063 V | 0.279 V |
-| ff_cold | 16.40 dB | -9.1 and -8.7 dBm | 2.6 and 3.0 | 1.65 dB | 0.452 V | 0.567 V | -0.145 V | 0.559 V |
+| tt | 17.76 dB | -8.76 and -8.00 dBm | 0.327 V | -0.009 V | 0.217 V | 0.154 V | 63 mV | 1.60 dB |
+| ss_cold | 16.66 dB | -7.87 and -7.39 dBm | 0.265 V | +0.161 V | 0.171 V | 0.130 V | 41 mV | 1.64 dB |
+| ss_hot | 16.61 dB | -8.88 and -7.76 dBm | 0.356 V | +0.007 V | 0.258 V | 0.180 V | 79 mV | 1.60 dB |
+| ff_cold | 17.98 dB | -8.64 and -8.00 dBm | 0.285 V | -0.008 V | 0.170 V | 0.135 V | 35 mV | 1.65 dB |
 
-The model's IIP3 reads 1.3 to 1.7 dB above these figures at tt, ss_cold and ss_hot and within 0.5 dB at ff_cold, so its agreement within 1 dB is on the pending list. The model's terms agree with runs of their own blocks, and the interaction of the quad with the live mirror node, which the split_chain bench shows, is not in it (design review, section on the model).
+The output DC sits at each corner in its window, under the switches' threshold and over the sinks' saturation voltage with the two-tone's swing on it. A lower output DC would put the sinks out of saturation at the two-tone's trough, which costs 2 dB of IIP3 at ff_cold, and a higher one puts the on switch into triode (design notes). The model's IIP3 reads 1.9 to 2.2 dB above the lower product and 0.9 to 1.9 dB above the upper, so its agreement within 1 dB is on the pending list. The interaction of the quad with the live mirror node and the sinks' saturation at the trough are not in the model (design review, section on the model).
 
-The IM3 split by stage, at -40 dBm per tone (lower and upper product), shows that the mirror with the quad sets the back end's IM3, and that the pair's compressive term partly cancels it in the whole chain:
+The IM3 split by stage, at -40 dBm per tone (lower and upper product), shows that the mirror with the quad sets the back end's IM3, that the switches and loads now lie only 3.4 to 4 dB above it, and that the pair's compressive term partly cancels it in the whole chain. The split benches ran through `signoff sim` on commit b6bc601, whose 49 um low-range capacitor leaves the high range within 0.02 dB, and the pair's on commit 74a74b0 (the pair has not changed since).
 
 | stage | tt | ss_hot | run |
 |---|---|---|---|
 | pair alone, ideal tail | -2.5 dBm | -1.6 dBm | split_pair, schematic |
-| quad, mirror, switches and loads behind a linear transconductor of the pair's Gm | -11.3 and -10.5 dBm | -11.6 and -10.7 dBm | split_back, extracted |
-| switches and loads alone, ideal finger currents | output intercept 13.4 and 15.1 dBV | 13.1 and 14.8 dBV | split_switch, extracted |
-| quad, mirror, switches and loads behind the silent pair and a linear 10.7 mS | -8.6 and -7.4 dBm | -9.2 and -8.4 dBm | split_chain, extracted |
-| whole chain | -8.7 and -8.4 dBm (output intercept 3.9 and 5.1 dBV) | -8.6 and -8.5 dBm (2.0 and 3.0 dBV) | `make twotone`, extracted |
+| quad, mirror, switches and loads behind a linear transconductor of the pair's Gm | -11.16 and -10.07 dBm | -11.98 and -10.78 dBm | split_back, extracted |
+| switches and loads alone, ideal finger currents | output intercept 11.2 and 13.3 dBV | 9.3 and 11.9 dBV | split_switch, extracted |
+| quad, mirror, switches and loads behind the silent pair and a linear 10.7 mS | -8.71 and -7.09 dBm | -9.59 and -7.83 dBm | split_chain, extracted |
+| whole chain | -8.76 and -8.00 dBm | -8.88 and -7.76 dBm | twotone row, extracted |
 
-The lower product shares its output frequency with the image of the first tone, which the extracted core rejects by 79 to 87 dB, so at -45 dBm its reading moves by up to about 1 dB and its slope reads 2.6 to 3.3. The IM3 split by stage, the crossed corners and the sizings behind this trade are in the design review and the design notes.
-
-The IF pole bench gives these figures on the extracted core (`signoff sim signoff/downmix.toml ifpole --at hi=1,0`):
+The IF pole bench gives these figures on the extracted core (`signoff sim signoff/downmix.toml ifpole --at hi=1,0`, commit cdc9958). The loss is the gain at 10 MHz less the gain at 490 MHz, RF pins to IF nodes.
 
 | corner | IF pole, high range | lost at 490 MHz, high range | IF pole, low range | lost at 490 MHz, low range | bypass gate swing over IF swing, high range |
 |---|---|---|---|---|---|
-| tt | 0.74 GHz | 1.71 dB | 0.43 GHz | 3.72 dB | 1.36 percent |
-| ss_cold | 0.72 GHz | 1.74 dB | 0.44 GHz | 3.67 dB | 2.08 percent |
-| ss_hot | 0.66 GHz | 1.99 dB | 0.37 GHz | 4.79 dB | 1.97 percent |
-| ff_cold | 0.84 GHz | 1.45 dB | 0.44 GHz | 3.47 dB | 0.63 percent |
+| tt | 0.73 GHz | 1.73 dB | 0.42 GHz | 3.90 dB | 1.40 percent |
+| ss_cold | 0.71 GHz | 1.75 dB | 0.43 GHz | 3.91 dB | 2.14 percent |
+| ss_hot | 0.65 GHz | 2.02 dB | 0.36 GHz | 5.04 dB | 2.02 percent |
+| ff_cold | 0.83 GHz | 1.46 dB | 0.43 GHz | 3.63 dB | 0.65 percent |
 
-The same bench reads the pair's transconductance at 2.41 GHz in the whole circuit (high range, the low range within 1.5 percent). The tail tank's cap_cmim is 18.5 um square, tuned at tt for the least worst-case gm_cm over the band (2.405 to 2.49 GHz). At 22.3 um the tank was tuned to about 2.04 GHz, and gm_cm read 2.83 mS at 2.41 GHz. Every corner holds the budget of gm_cm at most half of gm_cm with the coil shorted, with a ratio of at most 0.07.
+The same bench reads the pair's transconductance at 2.41 GHz in the whole circuit, high range (the low range lies within 1.5 percent). The tail tank's cap_cmim is 18.5 um square, tuned at tt for the least worst common-mode transconductance (gm_cm) over the band, 2.405 to 2.49 GHz. The tail_tank row holds gm_cm at most half of its value with the coil shorted.
 
 | corner | gm_diff | gm_cm | gm_cm, worst in the band | gm_cm, coil shorted |
 |---|---|---|---|---|
 | tt | 11.32 mS | 0.85 mS | 0.86 mS | 16.11 mS |
-| ss_cold | 11.34 mS | 0.99 mS | 1.25 mS | 16.13 mS |
-| ss_hot | 9.99 mS | 0.97 mS | 1.22 mS | 14.63 mS |
+| ss_cold | 11.34 mS | 0.99 mS | 1.25 mS | 16.12 mS |
+| ss_hot | 9.98 mS | 0.97 mS | 1.22 mS | 14.63 mS |
 | ff_cold | 12.69 mS | 1.15 mS | 1.17 mS | 17.53 mS |
 
-The tone bench gives these LO2 handover and ripple figures on the extracted core, high range, with the benches' 100 ps overlap at vdd/2. The least overdrive is far above the 50 mV budget at every corner. At ss_cold, the worst corner, 80 ps leaves 157 mV and 60 ps only 66 mV, so 100 ps keeps a margin for the divider's own spread.
+The tone bench of the CI run gives these LO2 handover and ripple figures, high range. The overlap at the threshold is the least time, over every handover, during which both the outgoing and the incoming switch of a finger are past their threshold.
 
-| corner | least overdrive, fp / fn | overlap at threshold | 960 MHz ripple of each output pair |
+| corner | least overdrive of the best switch | overlap at threshold | 960 MHz ripple of each output pair |
 |---|---|---|---|
-| tt | 0.212 / 0.212 V | 51.3 ps | 46.7 mV |
-| ss_cold | 0.173 / 0.173 V | 48.4 ps | 39.6 mV |
-| ss_hot | 0.213 / 0.213 V | 55.1 ps | 42.0 mV |
-| ff_cold | 0.205 / 0.206 V | 48.1 ps | 50.9 mV |
+| tt | 0.176 V | 28.8 ps | 45.4 mV |
+| ss_cold | 0.145 V | 26.6 ps | 38.4 mV |
+| ss_hot | 0.187 V | 33.4 ps | 40.8 mV |
+| ff_cold | 0.162 V | 24.8 ps | 49.6 mV |
 
-The ripple is the finger's current switching between the I and the Q pair at twice LO2, into the output node's capacitance. Each output sees a square wave of the finger's DC, whose fundamental of about 0.59 mA at tt gives 46.7 mV across about 2.1 pF (the bench's 2 pF, the switches' drains and the load). About 2.1 pF more on each output halves it, which a tt run confirms (23.3 mV, with 0.06 dB less gain).
+The ripple is the finger's current switching between the I and the Q pair at twice LO2, into each output's capacitance. It is common mode and leaves the differential outputs, but the next stage's input must take it. About 2 pF more on each output halves it (46.7 to 23.3 mV at tt with the rppd loads, tone bench with 4.1 pF on each output, for 0.06 dB less gain).
 
-The wider LO2 overlap costs gain, because both switches of a finger share its current while they overlap. The first table was taken with 40 ps. With 100 ps the tone bench reads 14.89 dB at tt, 15.07 dB at ss_cold, 12.94 dB at ss_hot and 16.04 dB at ff_cold, which is 0.09 to 0.36 dB lower. `make edges` gives 14.89 dB of gain and 76.9 dB of image rejection at the 2405 MHz edge, and 14.79 dB and 77.0 dB at the 2480 MHz edge (tt, high range), against 14.89 dB and 77.1 dB at 2.41 GHz.
+`make edges` gives 17.77 dB of gain and 81.7 dB of image rejection at the 2405 MHz channel edge, and 17.67 dB and 82.1 dB at the 2480 MHz edge (tt, high range, extracted core, commit b6bc601 with the 49 um low-range capacitor, which moves the high range by 0.02 dB).
 
-`make mismatch` runs the 30-seed tone bench in both ranges at the four corners on the extracted core. Every corner holds the mismatch rows with wide margins (limits 8 mV, 0.25 dB and 2 degrees):
-
-| corner | offset sigma I / Q, high | I/Q gain, mean -3 to +3 sigma, high | I/Q phase, high | offset sigma I / Q, low | I/Q gain, low | I/Q phase, low |
-|---|---|---|---|---|---|---|
-| tt | 2.07 / 1.79 mV | -0.038 to +0.031 dB | -0.16 to +0.18 deg | 1.97 / 1.72 mV | -0.041 to +0.033 dB | -0.12 to +0.14 deg |
-| ss_cold | 1.62 / 1.47 mV | -0.052 to +0.047 dB | -0.03 to +0.04 deg | 1.58 / 1.43 mV | -0.051 to +0.044 dB | -0.04 to +0.06 deg |
-| ss_hot | 1.89 / 1.66 mV | -0.049 to +0.043 dB | -0.07 to +0.09 deg | 1.83 / 1.61 mV | -0.047 to +0.041 dB | -0.08 to +0.09 deg |
-| ff_cold | 2.07 / 1.78 mV | -0.040 to +0.032 dB | -0.24 to +0.26 deg | 1.98 / 1.73 mV | -0.042 to +0.034 dB | -0.17 to +0.19 deg |
-
-`make startup` ramps the supply from 0 to vdd in 1 us and reads the tone bench's window 1 us after the ramp. At every corner the gain lies within 0.016 dB and the output DC within 2.1 mV (0.04 dB) of a run from the operating point, so the bias comes up to the one operating point from a ramp (extracted core, high range). `make crossed` runs the tone, step and IF pole benches at eight crossed corners. Every block converts there, and the gain step misses 11 dB at three of them (10.4 dB at ss_cold_bcs, 10.9 dB at ss_hot_bcs and fs_cold_low), which the pending list states. The design review has the whole table.
-
+The mismatch rows at tt in the CI run give an offset sigma of 2.66 mV (I) and 2.20 mV (Q) in the high range and 2.49 and 2.10 mV in the low range. `make mismatch` runs the same 30 seeds at every corner; with the rppd loads (commit 74a74b0) every corner held the rows with wide margins, and it has not been rerun with the sinks. `make startup` ramps the supply from 0 to vdd in 1 us and compares the output DC and gain with a run from the operating point. It too was last run with the rppd loads, where every corner came within 0.016 dB and 2.1 mV. `make crossed` runs the tone, step and IF pole benches at eight crossed corners (commit b6bc601). Every block converts there. Where fast resistors meet slow transistors, the gain misses 16 dB and the gain step misses 11 dB at three crossings (15.27 dB and 10.30 dB at ss_cold_bcs), which the pending list states. The design review has the whole table.
 
 ## Ports
 
@@ -108,12 +99,12 @@ The wider LO2 overlap costs gain, because both switches of a finger share its cu
 | vdd, vss | supply | 1.08 to 1.32 V |
 | rfp, rfn | input | transconductor gates, biased on chip; drive them through a coupling capacitor |
 | lo1p, lo1n | input | 1.92 GHz, 0 to vdd, phases overlapping high by 40 ps |
-| lo2ip, lo2qn, lo2in, lo2qp | input | 480 MHz, 0 to vdd, each low (its switches on) for one LO1 period in this order, so lo2qp is low in the period before lo2ip and Q leads I by 90 degrees; consecutive phases overlap low by 100 ps at vdd/2, which is at least 48 ps at the switches' threshold |
+| lo2ip, lo2qn, lo2in, lo2qp | input | 480 MHz, 0 to vdd, each low (its switches on) for one LO1 period in this order, so lo2qp is low in the period before lo2ip and Q leads I by 90 degrees; consecutive phases overlap low by at least 25 ps at the switches' threshold (80 ps at vdd/2 in the testbenches) |
 | hi | input | vdd selects N = 4, 0 selects N = 1 |
 | iref | input | 50 uA into the pin |
-| bbip, bbin, bbqp, bbqn | output | baseband I and Q, DC about 0.45 V in both ranges and at every corner |
+| bbip, bbin, bbqp, bbqn | output | baseband I and Q, DC 0.27 V (ss_cold) to 0.36 V (ss_hot) and 0.33 V at tt, the same in both ranges, with a common-mode ripple of 38 to 50 mV at 960 MHz |
 
-In the testbenches each LO2 phase falls 30 ps after an LO1 rising edge and rises 130 ps after the next one, with 80 ps edges, which gives the 100 ps overlap (`lo2_overlap` in `benches/drive.inc`). The divide-by-four that will drive these pins must keep a switch of each finger at least 50 mV past its threshold at every instant. A PMOS switch whose source sits near 0.7 V conducts only once its gate is under about 0.3 V, so an overlap counted at vdd/2 says little, and the divider's overlap is stated at the threshold. The 40 ps of the first cut left no switch of a finger on for about 5 ps at each handover.
+In the testbenches each LO2 phase falls 30 ps after an LO1 rising edge and rises 110 ps after the next one, with 80 ps edges, which gives an overlap of 80 ps at vdd/2 (`lo2_overlap` in `benches/drive.inc`). The divide-by-four that will drive these pins must keep a switch of each finger at least 50 mV past its threshold at every instant. A PMOS switch whose source sits near 0.7 V conducts only once its gate is a threshold under that, so an overlap counted at vdd/2 says little, and the overlap is stated at the threshold. The 40 ps of the first cut left no switch of a finger on for about 5 ps at each handover, and each extra 20 ps beyond 80 ps costs about 0.05 dB of gain and up to 0.3 dB of two-tone IIP3.
 
 ## Using it
 
@@ -128,9 +119,9 @@ These commands cover the work:
 
 | command | what it does |
 |---|---|
-| `make` | draws and extracts the core, then simulates the tone bench in both ranges, the step bench and the IF pole bench in both ranges at the typical corner, without mismatch, and prints the figures. It takes about 5 minutes on 8 cores, and it ends with make's exit status 2 while one of their rows is missed, as the gain row is now. Results land in `build/sim/`. |
+| `make` | draws and extracts the core, then simulates the tone bench (each row in the ranges it is defined for), the two-tone bench, the step bench and the IF pole bench in both ranges at the typical corner, without mismatch, prints the figures and ends with a line that counts the missed rows and points to `signoff/pending`. Its exit status is 2 while one of their rows is missed. Results land in `build/sim/`. |
 | `make check` | runs the tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending` at its end, also when a run fails (it then still fails). Results land in `build/signoff/NAME/` (report.json, spec/table.md and every run's deck and log). |
-| `make twotone` | the two-tone at -45 and -40 dBm per tone, high range, at the four corners, into `build/twotone/`, then the model bench at the same corners, and a table of the model's IIP3 beside the transistors' |
+| `make twotone` | the two-tone at -45 and -40 dBm per tone (the twotone_slope bench), high range, at the four corners, into `build/twotone/`, then the model bench at the same corners, and a table of the model's IIP3 beside the transistors' |
 | `make curves` | the two-tone from -50 to -25 dBm per tone, high range, at tt, and the step bench at the four corners, into `build/curves/`, then redraws `doc/twotone_sweep.png` and `doc/gain_corners.png` |
 | `make mismatch` | the 30-seed tone bench in both ranges at the four corners, into `build/mismatch/` |
 | `make startup` | ramps the supply from 0 in 1 us at the four corners and compares the output DC and gain with a run from the operating point, into `build/startup/` (about 20 minutes a run) |
@@ -179,15 +170,15 @@ The two-tone bench reads an IIP3 from each third-order product. The lower produc
 
 A run whose wanted tone (or a two-tone source tone) is under 1 mV, or whose raw file is missing, empty, short or unreadable, prints no figure and fails. Every such message begins with the file's path.
 
-The tests in `tests/` run small ngspice decks of known signals (`tests/cases/`) through the script: a tone of known gain, phase errors of -2 and +2 degrees and the pair in the other order, an I/Q gain error in both orders, offsets, minima placed on different nodes, a known input loss and gain, switch margins set on different phases and outputs next to bumps that must not count, the step in both orders, a two-tone case behind a 40 MHz pole with its products in both orders, slopes of 3 and 2, a start-up shift of gain and output DC in both orders, the LO2 overdrive and overlap at threshold for overlaps of 50 and 300 ps and a gap of 50 ps with the fingers in both orders, a phase 20 ps late or early, unequal low levels and a missing phase, the ripple with the I and Q pairs in antiphase in both orders and in phase next to a differential and a 480 MHz term that must not count, the edge bench at two frequency plans with the image on either side and windows that hold part of a period, and truncated, missing, empty, short and incomplete raw files. `tests/test_merge_fingers.py` merges a small extracted netlist with equal fingers in both orientations, a finger of other junctions and a tied-off dummy, and feeds it garbled lines.
+The tests in `tests/` run small ngspice decks of known signals (`tests/cases/`) through the script: a tone of known gain, phase errors of -2 and +2 degrees and the pair in the other order, an I/Q gain error in both orders, offsets, minima placed on different nodes, a known input loss and gain, switch margins set on different phases and outputs next to bumps that must not count, the step in both orders, a two-tone case behind a 40 MHz pole with its products in both orders, slopes of 3 and 2, a start-up shift of gain and output DC in both orders, the LO2 overdrive and overlap at threshold for overlaps of 50 and 300 ps and a gap of 50 ps with the fingers in both orders, a phase 20 ps late or early, unequal low levels and a missing phase, the ripple with the I and Q pairs in antiphase in both orders and in phase next to a differential and a 480 MHz term that must not count, the edge bench at two frequency plans with the image on either side and windows that hold part of a period, the one-level two-tone with the worse product picked in both orders and its switch margin and least output placed on different outputs in both orders, and truncated, missing, empty, short and incomplete raw files. `tests/test_merge_fingers.py` merges a small extracted netlist with equal fingers in both orientations, a finger of other junctions and a tied-off dummy, and feeds it garbled lines.
 
-`tests/test_model.py` checks the model: a pair with a known cubic gives its textbook IIP3 within 0.1 dB in both products and with either sign, the pins' loss moves the IIP3 by its dB, a mirror with no roll-off adds no IM3 while one with a pole at 0.74 GHz does, the pair's and the mirror's terms combine by phase, the gain formula and the switched capacitance's (1 + j), and a missing or non-numeric block result fails with a message that names it.
+`tests/test_model.py` checks the model: a pair with a known cubic gives its textbook IIP3 within 0.1 dB in both products and with either sign, the pins' loss moves the IIP3 by its dB, a mirror with no roll-off adds no IM3 while one with a pole at 0.74 GHz does, the pair's and the mirror's terms combine by phase, the gain formula and the switched capacitance's (1 + j), the offset from a known load current sigma, and a missing or non-numeric block result fails with a message that names it.
 
 One case is a listed miss, marked as an expected failure: with Q lagging I by exactly 90 degrees the image is exactly zero, so irr_db is infinite and the script refuses a run that should pass. Its neighbour lags by 89.8 degrees and tests the floor itself.
 
 ## Layout
 
-`layout/core.tcl` draws the core in Magic from the kit's device generators, with every size as a variable at its top. The diode, bypass and finger units of both sides are interleaved in two rows in common centroid, with tied-off dummies at the ends of each row. The eight LO2 switches sit in one row in phase order, in two wells tied to their fingers. Every port and the probed inner nets (fp, fn, bgp, bgn) are labelled on metal in the top cell. `signoff/core.toml` checks the drawn core on its own (DRC, LVS, extraction and the core_ac row) and catches the planted layout fault.
+`layout/core.tcl` draws the core in Magic from the kit's device generators, with every size as a variable at its top. The diode, bypass and finger units of both sides are interleaved in two rows. The diode, the fixed bypass unit and one switchable bypass unit of each side are split into half units, one in each row, so that every group's centroid lies at the same point in x and y. The eight LO2 switches sit in one row in phase order, in two wells tied to their fingers. Every row, the LO2 switch row and the range rows included, has a tied-off dummy at each end. Every port and the probed inner nets (fp, fn, bgp, bgn) are labelled on metal in the top cell. `signoff/core.toml` checks the drawn core on its own (DRC, LVS, extraction and the core_ac row) and catches the planted layout fault.
 
 Magic writes each finger of a generated device as a device of its own, which makes a whole-mixer transient about seven times slower. `layout/merge_fingers.py` writes identical fingers on the same nets back as one device with `m` and drops dummies with every terminal on one rail. The result is the core's extracted netlist in `signoff/downmix.toml`, and signoff matches it against the schematic and checks its capacitance against its own extraction.
 

@@ -73,6 +73,7 @@ Without sinks the output DC is N I_d R / 2, so the load could not rise without t
 | s5, 100 ps | as s5, LO2 overlap 100 ps | 17.64 / 16.57 / 16.52 / 17.86 dB | -8.86 and -8.29 / -7.83 and -7.35 / -8.97 and -7.96 / -8.72 and -8.23 dBm |
 | s5, 80 ps | as s5, LO2 overlap 80 ps | 17.68 / 16.57 / 16.55 / 17.89 dB | -8.69 and -7.85 / -7.80 and -7.43 / -8.66 and -7.82 / -8.48 and -7.76 dBm |
 | s6 (kept) | rsil 1/266 um, as s5, 80 ps | 17.78 / 16.68 / 16.64 / 18.00 dB | -8.84 and -8.08 / -7.92 and -7.41 / -8.83 and -7.86 / -8.60 and -7.98 dBm |
+| s6, shipped | as s6, low-range capacitor 50 um, two-tone bench with its replicas (`.ci/run`, commit cdc9958) | 17.76 / 16.66 / 16.61 / 17.98 dB | -8.76 and -8.00 / -7.87 and -7.39 / -8.88 and -7.76 / -8.64 and -8.00 dBm |
 
 In s2 and s3 the on LO2 switch was in triode at the two-tone's peak at tt, ss_hot and ff_cold, and the IIP3 missed -9.0 dBm at tt and ff_cold by 0.2 to 0.4 dB. s4 took 21 to 36 mV off the output DC and about 20 mV off the sinks' saturation voltage, which brought every switch margin positive and lifted the IIP3 by 0.3 to 1.0 dB. The sinks then carry 216 to 266 uA, 53 to 56 percent of each output's DC rather than the 35 to 40 percent first planned, because the output DC must sit under the switches' threshold at tt, ss_hot and ff_cold at once. The wider LO2 overlap of 80 ps (a later entry) cost about 0.1 dB of gain and up to 0.6 dB of IIP3 (at tt), because two switches share the finger's current while it lasts, and s6 took 0.1 dB of gain back with a longer load for 0.15 dB of IIP3 at tt. The sinks' share of the offset is about 1.9 mV: sixty sinks at tt, each its own mismatch draw with its drain at 0.33 V, carry 259 uA with a sigma of 1.01 uA, which gives sqrt(2) times 1.01 uA times 1.33 kohm (the rsil, the bench's 10 kohm and the sink's own 8.2 kohm in parallel).
 
@@ -116,6 +117,10 @@ The model must read the loads and the finger's drain at the mixer's output DC, w
 ## The LO2 switch wells are in neither netlist
 
 Each finger's four LO2 switches share an N-well of 25.4 by 6.1 um (155 um^2, 63 um of perimeter), tied to the finger, and the kit's Magic rules give a well no capacitance to the substrate. From the kit's N-well diode model (ddnwpsub, area and sidewall terms and its fixed corner term) it is about 35 fF a finger at 0.75 V of reverse bias (30.7 fF from area and perimeter alone), and an AC run of the kit's diode subcircuit gave 34.6 to 35.4 fF from 0.7 to 0.8 V. Added as 35 fF from each finger to vss in a scratch copy of the extracted core, it cost 0.063 dB of gain at tt (tone bench, rppd loads and the 40 ps overlap). It stays out of the netlists until the kit's extraction carries it.
+
+## The gain step sat low after the sinks and the wider overlap
+
+With the sinks and the 80 ps LO2 overlap the step read 11.64, 11.52, 11.97 and 11.95 dB at tt, ss_cold, ss_hot and ff_cold (`signoff sim signoff/downmix.toml step`, commit b71f46f), so ss_cold sat 0.02 dB inside the budget of 12.0 dB within 0.5 dB. The low-range cap_cmim was widened from 49 to 50 um square, which gives 11.79, 11.72, 12.18 and 12.09 dB in the CI run of commit cdc9958. Its bottom plate's junction, which floats in the high range, moved the high-range gain by 0.02 dB and the IF pole from 0.744 to 0.734 GHz at tt.
 
 ## The low-range capacitance loaded the high range
 
