@@ -228,7 +228,7 @@ Third round
 Fourth round
 ------------
 
-The fourth round read the landing with the drawn core and the model, ran a fresh clone as a new user, and tried NMOS sinks beside the loads in scratch copies. Its findings moved the loads to rsil with sinks mirrored from iref and repaired the tail tank, the LO2 handover and the records. The figures here come from ``make check`` on commit cdc9958 (extracted core, the other blocks schematic), unless a row names another run. The same check ran in ``.ci/run`` on a clean clone of that commit.
+The fourth round read the landing with the drawn core and the model, ran a fresh clone as a new user, and tried NMOS sinks beside the loads in scratch copies. Its findings moved the loads to rsil with sinks mirrored from iref and repaired the tail tank, the LO2 handover and the records. The figures here come from ``make check`` in ``.ci/run`` on a clean clone of commit cdc9958 (extracted core, the other blocks schematic; SIGNOFF PASS for the mixer's configuration and SIGNOFF OPEN for the core's), unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -388,7 +388,7 @@ The gain agrees within 0.67 dB at every corner, so the model_gain row is met. Th
 
 The iip3 row is met on the model at every corner (-6.46 to -6.93 dBm), and the transistor two-tone meets the same limit (-7.87 to -8.88 dBm). The stretch row of -6 dBm is missed on both. The noise figure is an estimate from .noise of each block, with white noise folded over the odd LO harmonics and the switches' commutation noise left out: 15.2 dB (tt), 15.0 dB (ss_cold), 16.9 dB (ss_hot) and 13.5 dB (ff_cold), against the stretch row's 14 dB. The model's offset and I/Q sigmas count the loads' and sinks' mismatch alone (a 30-instance draw of the load cell at each corner, the sinks' gate held at the bias's DC). They give an offset sigma of 1.72 to 1.87 mV against 2.66 mV (I) and 2.20 mV (Q) from the 30-seed tone runs at tt, an I/Q gain sigma of 0.006 to 0.007 dB against 0.012 dB, and an I/Q phase sigma of 0.008 to 0.011 degrees against 0.032 degrees, so the switches' and fingers' mismatch, which the model leaves out, sets the rest.
 
-The planted model fault names the pair's sources on the tail, so the pair runs without its degeneration, and ``signoff run`` catches it on the iip3 row.
+The planted model fault names the pair's sources on the tail, so the pair runs without its degeneration. The model's IIP3 then falls to -11.66 to -13.49 dBm over the corners (-13.49 dBm at ff_cold), and ``signoff run`` catches it on the iip3 row. The planted circuit fault, a Q load drawn a tenth of its length, leaves 11.03 dB of image rejection at tt and is caught by function_tt.
 
 Mismatch at every corner
 ------------------------

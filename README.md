@@ -15,7 +15,7 @@ The circuit is hand-written SPICE on the PDK's sg13_lv devices, one subcircuit a
 
 ## Results
 
-Every figure of the first table comes from the `signoff run` of `make check` in `.ci/run` on a clean clone of commit cdc9958 (SIGNOFF OPEN), with the core extracted and the other blocks schematic. Its source column says whether a figure comes from the transistors or from the Python model, whose parameters the model bench simulates at each corner in the same run. Signoff's own table calls such a figure "on the schematic", because the blocks around the core are. A range is selected by the `hi` pin (1: N = 4, 0: N = 1). Rows with samples use 30 fixed mismatch seeds at the typical corner. The last three binding rows are the project's own.
+Every figure of the first table comes from the `signoff run` of `make check` in `.ci/run` on a clean clone of commit cdc9958 (SIGNOFF PASS for the mixer's configuration, SIGNOFF OPEN for the core's, whose own row is pending), with the core extracted and the other blocks schematic. Its source column says whether a figure comes from the transistors or from the Python model, whose parameters the model bench simulates at each corner in the same run. Signoff's own table calls such a figure "on the schematic", because the blocks around the core are. A range is selected by the `hi` pin (1: N = 4, 0: N = 1). Rows with samples use 30 fixed mismatch seeds at the typical corner. The last three binding rows are the project's own.
 
 | row | limit | worst figure | where | source | status |
 |---|---|---|---|---|---|
@@ -132,7 +132,7 @@ These commands cover the work:
 
 `signoff run` also plants three faults in copies of the project and expects each to be caught: one Q load drawn a tenth of its length (caught by function_tt), the pair's sources named on the tail so that it loses its degeneration (caught by the model's iip3 row), and the fn finger's switches wired to the fp finger's outputs in the layout (caught by LVS in `signoff/core.toml`). The patches are in `tests/faults/`.
 
-`.ci/run` installs the system packages it needs, calls `make check` and prints its wall and CPU time. One tone run on the extracted core takes about 65 s on one thread, and one model bench run about 2 minutes of CPU time. `.ci/run` on a clean clone took 677 s of wall time (about 11 minutes) and 80 minutes of CPU time on 8 cores (commit 74a74b0), nearly all of it in `signoff run`.
+`.ci/run` installs the system packages it needs, calls `make check` and prints its wall and CPU time. `.ci/run` on a clean clone of commit cdc9958 took 1600 s of wall time (about 27 minutes) and 172 minutes of CPU time on 8 cores, nearly all of it in `signoff run`, which is over the aim of about 150 CPU-minutes. The 68 tone runs (30 seeds in each range and the corners) take about 117 of those minutes, at about 100 s each with eight runs sharing the machine and 81 s alone, and the model bench and the planted faults most of the rest. On a machine of 2 cores it would take an estimated 70 to 90 minutes.
 
 ## Testbenches
 
@@ -185,7 +185,7 @@ Magic writes each finger of a generated device as a device of its own, which mak
 ## Departures from the specification's wording
 
 - The range is switched on the diode side rather than by switched output fingers. Every output keeps four units in both ranges, which holds the I/Q gain matching in the low range and lets the low range clip later.
-- I_IF is about 1.14 mA a side at typical rather than the stated 0.6 mA, and the diode keeps a fifth of it (0.23 mA) rather than 0.15 mA, through one fixed bypass unit a side with its gate on vcm. The pair's own IIP3 needs the current with about 30 ohm of degeneration (-2.5 dBm alone at tt against -8.1 dBm at 0.6 mA and 5 ohm), and the supply power stays under the limit.
+- I_IF is about 1.14 mA a side at typical rather than the stated 0.6 mA, and the diode keeps a fifth of it (0.23 mA) rather than 0.15 mA, through one fixed bypass unit a side with its gate on vcm. The pair's own IIP3 needs the current with about 30 ohm of degeneration (-2.5 dBm alone at tt against -8.1 dBm at 0.6 mA and 5 ohm, split_pair on commit 74a74b0), and the supply power stays under the limit.
 - I and Q share one finger a side on a four-phase 25 percent LO2, rather than separate I and Q fingers on a 50 percent LO2. This halves the units on each IF node and the DC in each load, which raises the IF pole and lets the load double for the same output DC. The second conversion is 3 dB weaker (sqrt(2)/pi against 2/pi), which leaves about 3 dB of net gain, and the I/Q gain match depends only on the switches and loads.
 - The low-range capacitance that keeps the gain step at 12 dB is a cap_cmim grounded by an NMOS switch, not a bank of mirror units. Mirror units parked off in the high range cost 1.7 dB of high-range gain in the first cut. The step follows the cap_cmim's corners instead of the units' gate capacitance.
 

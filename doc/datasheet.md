@@ -43,7 +43,7 @@ With this order the wanted tone at 2.41 GHz appears at +10 MHz of I + jQ, with Q
 
 ## Performance
 
-Transistor figures come from the `signoff run` of `make check` in `.ci/run` on a clean clone of commit cdc9958 (SIGNOFF OPEN), with the core extracted and the other blocks schematic. Model figures come from the model bench in the same run, which simulates the blocks at each corner and runs the whole circuit once. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C). Rows with mismatch use 30 fixed seeds at tt. The twotone, lo2_handover and tail_tank rows are the project's own.
+Transistor figures come from the `signoff run` of `make check` in `.ci/run` on a clean clone of commit cdc9958 (SIGNOFF PASS for the mixer, SIGNOFF OPEN for the core's own row), with the core extracted and the other blocks schematic. Model figures come from the model bench in the same run, which simulates the blocks at each corner and runs the whole circuit once. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_cold (1.32 V, -20 C). Rows with mismatch use 30 fixed seeds at tt. The twotone, lo2_handover and tail_tank rows are the project's own.
 
 | row | limit | worst figure | corner | source | run | status |
 |---|---|---|---|---|---|---|
