@@ -26,9 +26,9 @@ xpm sd pd vdd vdd sg13_lv_pmos w=28u l=1u ng=7
 xsd sd sd vss vss sg13_lv_nmos w=45u l=1.5u ng=3
 
 * sink gate filter
-* The sinks' gates (about 6 pF) are the capacitor. The pole sits near
-* 20 MHz, because the gate must settle within the testbench's 50 ns from an
-* operating point whose outputs sit at 0 and 0.9 V. With 10 kohm the gate
+* The sinks' gates (about 6 pF) are the capacitor. About 0.55 kohm lets the
+* gate settle within the testbench's 50 ns from an operating point whose
+* outputs sit at 0 and 0.9 V. With 10 kohm the gate
 * was still moving 10 mV in the window and the image rejection fell to
 * 53 dB. Noise from the iref pin reaches the four sinks in common mode.
 xrs sd vsink vss rppd w=2u l=4u

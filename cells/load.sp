@@ -16,7 +16,7 @@ xrqn bbqn vss vss rsil w=1u l=266u
 * each. The sinks take about half of each output's DC, which holds the
 * output DC under the LO2 switches' threshold at tt, ss_hot and ff_cold.
 * W/L of 100 keeps vdsat at 0.135 V at ff_cold, where the two-tone's trough
-* comes within 30 mV of it. The IIP3 falls 2 dB once a sink leaves
+* comes within 35 mV of it. The IIP3 falls 2 dB once a sink leaves
 * saturation. The 225 um^2 hold the sinks' part of the offset sigma under
 * 2 mV.
 xsip bbip vsink vss vss sg13_lv_nmos w=150u l=1.5u ng=10

@@ -68,7 +68,7 @@ The high-range gain at the other corners is 17.76 dB (tt), 16.66 dB (ss_cold) an
 
 ![Gain in both ranges over the corners](gain_corners.png)
 
-The plot is `make curves` (step bench at the four corners, extracted core), on the commit that the caption of the run names in the plot's notes below.
+The plot is `make curves` (step bench at the four corners, extracted core) on commit c128f32, whose design is that of commit cdc9958.
 
 ### Linearity
 
@@ -87,7 +87,7 @@ The output DC is set at each corner between two limits that the two-tone's swing
 
 ![Two-tone against input level](twotone_sweep.png)
 
-The plot is `make curves` at tt on the extracted core.
+The plot is `make curves` at tt on the extracted core, on commit c128f32, with the two tones from -50 to -25 dBm each.
 
 ### Output
 

@@ -79,7 +79,7 @@ In s2 and s3 the on LO2 switch was in triode at the two-tone's peak at tt, ss_ho
 
 ## The sinks' gate was still moving in the window
 
-In the first sizing with sinks (s1 above) the sinks' gate was filtered by 10.4 kohm of rppd against the sinks' gates (about 6 pF). The benches start from an operating point with the outputs at 0 and 0.9 V, which kicked the gate by 23 mV, and it was still moving by 10 mV in the 100 ns window. The image rejection fell to 53 to 68 dB and the IM3 slopes read 0.4 to 1.9. The filter is now rppd of 2/4 um (about 0.55 kohm), whose pole near 15 MHz settles within the 50 ns settle. Noise from the iref pin reaches the four sinks in common mode and leaves the differential outputs.
+In the first sizing with sinks (s1 above) the sinks' gate was filtered by 10.4 kohm of rppd against the sinks' gates (about 6 pF). The benches start from an operating point with the outputs at 0 and 0.9 V, which kicked the gate by 23 mV, and it was still moving by 10 mV in the 100 ns window. The image rejection fell to 53 to 68 dB and the IM3 slopes read 0.4 to 1.9. The filter is now rppd of 2/4 um (about 0.55 kohm), with which the gate settles within the 50 ns settle. Noise from the iref pin reaches the four sinks in common mode and leaves the differential outputs.
 
 ## The IIP3 fell at ff_cold when the output DC was lowered
 
