@@ -172,7 +172,7 @@ def draw_gains(gains):
                  label=f"high-range limit {GAIN_MIN_DB} dB")
 
     axes.set_xticks(list(places), CORNERS)
-    axes.set_ylim(0, max(gains["high"] + [GAIN_MIN_DB]) + 4)
+    axes.set_ylim(0, max(gains["high"] + [GAIN_MIN_DB]) + 7)
     axes.set_ylabel("gain, RF pins to differential I (dB)")
     axes.set_title("Conversion gain (make curves, extracted core, step bench)", fontsize=10)
     axes.grid(True, axis="y", linewidth=0.3)

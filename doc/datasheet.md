@@ -87,7 +87,7 @@ The output DC is set at each corner between two limits that the two-tone's swing
 
 ![Two-tone against input level](twotone_sweep.png)
 
-The plot is `make curves` at tt on the extracted core, on commit c128f32, with the two tones from -50 to -25 dBm each.
+The plot is `make curves` at tt on the extracted core, on commit c128f32, with the two tones from -50 to -25 dBm each. The lower product at -50 dBm per tone reads high, because it shares its output frequency with the image of the first tone, which lies about 80 dB under the tone.
 
 ### Output
 
