@@ -293,7 +293,7 @@ The fourth round read the landing with the drawn core and the model, ran a fresh
      - serious
      - The sinks carry a fixed current from iref, and the output DC has a window at each corner between the sinks' floor and the switches' ceiling.
      - out_dc_v of the tone bench, and min_output_v, sink_vdsat_v and sink_margin_v of the two-tone bench, at every corner
-     - Output DC 0.327 V (tt), 0.265 V (ss_cold), 0.356 V (ss_hot), 0.285 V (ff_cold). At the two-tone's trough the least output stays over the sinks' saturation voltage by 63, 41, 79 and 35 mV.
+     - Output DC 0.327 V (tt), 0.265 V (ss_cold), 0.356 V (ss_hot), 0.285 V (ff_cold). At the two-tone's trough the least output stays over the sinks' saturation voltage by 63, 41, 79 and 35 mV. From a supply ramp (``make startup``, commit c128f32) the output DC comes within 3.1 mV and the gain within 0.028 dB of the run from the operating point at every corner.
    * - 35
      - The band's floor contradicted the switch's margin, because the switch's margin falls one for one as the output DC rises.
      - serious

@@ -90,7 +90,7 @@ The ripple is the finger's current switching between the I and the Q pair at twi
 
 `make edges` gives 17.77 dB of gain and 81.7 dB of image rejection at the 2405 MHz channel edge, and 17.67 dB and 82.1 dB at the 2480 MHz edge (tt, high range, extracted core, commit b6bc601 with the 49 um low-range capacitor, which moves the high range by 0.02 dB).
 
-The mismatch rows at tt in the CI run give an offset sigma of 2.66 mV (I) and 2.20 mV (Q) in the high range and 2.49 and 2.10 mV in the low range. `make mismatch` runs the same 30 seeds at every corner; with the rppd loads (commit 74a74b0) every corner held the rows with wide margins, and it has not been rerun with the sinks. `make startup` ramps the supply from 0 to vdd in 1 us and compares the output DC and gain with a run from the operating point. It too was last run with the rppd loads, where every corner came within 0.016 dB and 2.1 mV. `make crossed` runs the tone, step and IF pole benches at eight crossed corners (commit b6bc601). Every block converts there. Where fast resistors meet slow transistors, the gain misses 16 dB and the gain step misses 11 dB at three crossings (15.27 dB and 10.30 dB at ss_cold_bcs), which the pending list states. The design review has the whole table.
+The mismatch rows at tt in the CI run give an offset sigma of 2.66 mV (I) and 2.20 mV (Q) in the high range and 2.49 and 2.10 mV in the low range. `make mismatch` runs the same 30 seeds at every corner; with the rppd loads (commit 74a74b0) every corner held the rows with wide margins, and it has not been rerun with the sinks. `make startup` ramps the supply from 0 to vdd in 1 us and compares the output DC and gain with a run from the operating point. With the sinks, every corner comes within 0.028 dB and 3.1 mV of the run from the operating point (commit c128f32, extracted core, high range), so the bias and the sinks' mirror come up to the one operating point from a ramp. `make crossed` runs the tone, step and IF pole benches at eight crossed corners (commit b6bc601). Every block converts there. Where fast resistors meet slow transistors, the gain misses 16 dB and the gain step misses 11 dB at three crossings (15.27 dB and 10.30 dB at ss_cold_bcs), which the pending list states. The design review has the whole table.
 
 ## Ports
 
