@@ -75,6 +75,7 @@ def deck_text(name, params):
         title, body = file.read().split("\n", 1)
     body = body.replace("$SIGNOFF_HEADER", os.environ["SIGNOFF_HEADER"])
     body = body.replace("$SIGNOFF_NETLIST", os.environ["SIGNOFF_NETLIST"])
+    body = body.replace("$BENCHES", os.path.join(ROOT, "benches"))
     lines = [f".param {key} = {value:.9g}" for key, value in params.items()]
     return "\n".join([title] + lines + [body])
 

@@ -31,15 +31,7 @@ itonep ifp 0 sin(0 {iac/2} 490meg 0 0 0)
 itonen ifn 0 sin(0 {iac/2} 490meg 0 0 180)
 
 * LO2 of the benches, four phases of 25 percent
-.param lo2_overlap = 80p
-vlo2ip l2ip 0 pulse({vdd} 0 30p 80p 80p {t1+lo2_overlap-80p} {t2})
-vlo2qn l2qn 0 pulse({vdd} 0 {t1+30p} 80p 80p {t1+lo2_overlap-80p} {t2})
-vlo2in l2in 0 pulse({vdd} 0 {2*t1+30p} 80p 80p {t1+lo2_overlap-80p} {t2})
-vlo2qp l2qp 0 pulse(0 {vdd} {30p+lo2_overlap} 80p 80p {3*t1-80p-lo2_overlap} {t2})
-rlo2ip l2ip lo2ip 50
-rlo2in l2in lo2in 50
-rlo2qp l2qp lo2qp 50
-rlo2qn l2qn lo2qn 50
+.include $BENCHES/lo2.inc
 
 .control
 set num_threads=1
