@@ -249,7 +249,7 @@ The fourth round read the landing with the drawn core and the model, ran a fresh
    * - 27
      - The LO2 handover broke before it made at the switches' threshold, because the 40 ps overlap was counted at vdd/2.
      - serious
-     - The benches overlap the LO2 phases by 80 ps at vdd/2 (lo2_overlap in the drive file), and the tone bench prints each finger's least overdrive of its best switch and the overlap at the threshold. The port table states the overlap at the threshold.
+     - The benches overlap the LO2 phases by 80 ps at vdd/2 (lo2_overlap in the LO2 drive file that every bench includes), and the tone bench prints each finger's least overdrive of its best switch and the overlap at the threshold. The port table states the overlap at the threshold.
      - The lo2_handover row of the project's own (at least 50 mV) at every corner in both ranges
      - lo2_overdrive_v 0.176 V (tt), 0.145 V (ss_cold), 0.187 V (ss_hot), 0.162 V (ff_cold), high range. The overlap at the threshold is 28.8, 26.6, 33.4 and 24.8 ps.
    * - 28

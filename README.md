@@ -104,7 +104,7 @@ The mismatch rows at tt in the CI run give an offset sigma of 2.66 mV (I) and 2.
 | iref | input | 50 uA into the pin |
 | bbip, bbin, bbqp, bbqn | output | baseband I and Q, DC 0.27 V (ss_cold) to 0.36 V (ss_hot) and 0.33 V at tt, the same in both ranges, with a common-mode ripple of 38 to 50 mV at 960 MHz |
 
-In the testbenches each LO2 phase falls 30 ps after an LO1 rising edge and rises 110 ps after the next one, with 80 ps edges, which gives an overlap of 80 ps at vdd/2 (`lo2_overlap` in `benches/drive.inc`). The divide-by-four that will drive these pins must keep a switch of each finger at least 50 mV past its threshold at every instant. A PMOS switch whose source sits near 0.7 V conducts only once its gate is a threshold under that, so an overlap counted at vdd/2 says little, and the overlap is stated at the threshold. The 40 ps of the first cut left no switch of a finger on for about 5 ps at each handover, and each extra 20 ps beyond 80 ps costs about 0.05 dB of gain and up to 0.3 dB of two-tone IIP3.
+In the testbenches each LO2 phase falls 30 ps after an LO1 rising edge and rises 110 ps after the next one, with 80 ps edges, which gives an overlap of 80 ps at vdd/2 (`lo2_overlap` in `benches/lo2.inc`, which `benches/drive.inc` and the model's LO2 blocks include). The divide-by-four that will drive these pins must keep a switch of each finger at least 50 mV past its threshold at every instant. A PMOS switch whose source sits near 0.7 V conducts only once its gate is a threshold under that, so an overlap counted at vdd/2 says little, and the overlap is stated at the threshold. The 40 ps of the first cut left no switch of a finger on for about 5 ps at each handover, and each extra 20 ps beyond 80 ps costs about 0.05 dB of gain and up to 0.3 dB of two-tone IIP3.
 
 ## Using it
 
