@@ -132,7 +132,7 @@ These commands cover the work:
 
 `signoff run` also plants three faults in copies of the project and expects each to be caught: one Q load drawn a tenth of its length (caught by function_tt), the pair's sources named on the tail so that it loses its degeneration (caught by the model's iip3 row), and the fn finger's switches wired to the fp finger's outputs in the layout (caught by LVS in `signoff/core.toml`). The patches are in `tests/faults/`.
 
-`.ci/run` installs the system packages it needs, calls `make check` and prints its wall and CPU time. `.ci/run` on a clean clone of commit 1ca11f8 took 1487 s of wall time (about 25 minutes) and 160 minutes of CPU time on 8 cores, nearly all of it in `signoff run`, which is over the aim of about 150 CPU-minutes. Its figures are those of the run on commit cdc9958 that the tables give, which took 1600 s and 172 CPU-minutes. The 68 tone runs (30 seeds in each range and the corners) take about 117 of those minutes, at about 100 s each with eight runs sharing the machine and 81 s alone, and the model bench and the planted faults most of the rest. On a machine of 2 cores it would take an estimated 70 to 90 minutes.
+`.ci/run` installs the system packages it needs, calls `make check` and prints its wall and CPU time. `.ci/run` on a clean clone of commit 540176b took 1469 s of wall time (about 25 minutes) and 159 minutes of CPU time on 8 cores, nearly all of it in `signoff run`, which is over the aim of about 150 CPU-minutes. Its figures are those of the run on commit cdc9958 that the tables give, which took 1600 s and 172 CPU-minutes. The 68 tone runs (30 seeds in each range and the corners) take about 117 of those minutes, at about 100 s each with eight runs sharing the machine and 81 s alone, and the model bench and the planted faults most of the rest. On a machine of 2 cores it would take an estimated 70 to 90 minutes.
 
 ## Testbenches
 
