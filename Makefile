@@ -6,13 +6,14 @@ PYTHON_BOOT ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BLOCKS := gm quad core load bias
 CORNERS := tt,ss_cold,ss_hot,ff_cold
 CROSSED := ff_hot_low,ff_hot_low_wcs,ss_cold_bcs,ss_hot_bcs,ff_cold_wcs,ss_cold_high,sf_hot_low,fs_cold_low
 JOBS ?= $(shell nproc)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PLOT := $(if $(PYTHON_EXE),$(PYTHON_EXE),klayout -zz -r)
 
-.PHONY: all sim test signoff check twotone curves mismatch startup crossed edges layout extract layout-png clean
+.PHONY: all sim test signoff check twotone curves mismatch startup crossed edges interface layout extract layout-png clean
 
 all: sim
 
@@ -22,7 +23,7 @@ $(VENV)/ready: requirements.txt
 	$(VENV)/bin/pip install --quiet --no-cache-dir -r requirements.txt
 	touch $@
 
-# Simulate the typical corner, without mismatch
+# Simulate the typical corner, without mismatch, with the pin figures
 # Every bench runs even when a row is missed, each row in the ranges it is
 # defined for, and the exit code says whether any was missed.
 sim: $(VENV)/ready extract
@@ -31,20 +32,26 @@ sim: $(VENV)/ready extract
 	signoff sim signoff/downmix.toml twotone --corner tt --out build/sim/twotone 2>&1 | tee build/sim/twotone.log || status=$$?; \
 	signoff sim signoff/downmix.toml step --corner tt --out build/sim/step 2>&1 | tee build/sim/step.log || status=$$?; \
 	signoff sim signoff/downmix.toml ifpole --corner tt --at hi=1,0 --out build/sim/ifpole 2>&1 | tee build/sim/ifpole.log || status=$$?; \
+	signoff sim signoff/downmix.toml hi_settle --corner tt -j 2 --out build/sim/hi_settle 2>&1 | tee build/sim/hi_settle.log || status=$$?; \
+	signoff sim signoff/downmix.toml interface --corner tt --out build/sim/interface 2>&1 | tee build/sim/interface.log || status=$$?; \
 	missed=$$(cat build/sim/*.log | grep -c '^row .*, missed') || true; \
 	echo "make: $$missed rows missed at tt (build/sim/*.log); every open item is listed in signoff/pending"; \
 	exit $$status
 
-# Draw the core
+# Draw every block but the tank, each with its LEF abstract
 layout:
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
+	for block in $(BLOCKS); do \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$block.tcl </dev/null || exit 1; \
+	done
 
-# Extract the core, and merge its fingers back into devices for the whole-mixer runs
+# Extract the drawn blocks, and merge their fingers back into devices for the whole-mixer runs
 extract: layout
-	signoff extract signoff/core.toml core
-	$(PYTHON_BOOT) layout/merge_fingers.py build/extracted/core.spice build/extracted/core_merged.spice
+	for block in $(BLOCKS); do \
+	  signoff extract signoff/$$block.toml $$block || exit 1; \
+	  $(PYTHON_BOOT) layout/merge_fingers.py build/extracted/$$block.spice build/extracted/$${block}_merged.spice || exit 1; \
+	done
 
-# Plot the drawn core
+# Plot the drawn blocks into doc/
 layout-png: layout
 	$(PLOT) layout/plot.py
 
@@ -90,6 +97,11 @@ startup: $(VENV)/ready extract
 # Run the tone at both channel edges, high range, at tt
 edges: $(VENV)/ready extract
 	signoff sim signoff/downmix.toml edge --corner tt --at channel=2405,2480 -j 2 --out build/edges
+
+# Run the integrator's pin figures and the range flip at every corner
+interface: $(VENV)/ready extract
+	signoff sim signoff/downmix.toml interface --corner $(CORNERS) -j $(JOBS) --out build/interface
+	signoff sim signoff/downmix.toml hi_settle --corner $(CORNERS) -j $(JOBS) --out build/hi_settle
 
 # Run the shortest benches at the crossed corners
 crossed: $(VENV)/ready extract

@@ -17,7 +17,9 @@ xdut vdd 0 rfp rfn lo1p lo1n lo2ip lo2in lo2qp lo2qn hi iref bbip bbin bbqp bbqn
 .param vstart = 1
 .param tramp = 1u
 vsup vdd 0 pwl(0 {vstart*vdd} {tramp} {vdd})
-vhi hi 0 {hi*vdd}
+* The range pin flips to the other range at t_flip, with a 100 ps edge
+.param t_flip = 1
+vhi hi 0 pwl(0 {hi*vdd} {t_flip} {hi*vdd} {t_flip+100p} {(1-hi)*vdd})
 iref vdd iref 50u
 
 * RF source, 50 ohm a side, ac-coupled

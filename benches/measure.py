@@ -48,12 +48,29 @@ EDGE_VECTORS = ["rf_p", "rf_n", "bb_ip", "bb_in", "bb_qp", "bb_qn", "f_rf", "f_l
                 "window"]
 STEP_VECTORS = ["rf_p", "rf_n", "bb_ip", "bb_in"]
 STARTUP_VECTORS = ["rf_p", "rf_n", "bb_ip", "bb_in", "bb_qp", "bb_qn"]
+LO_PINS = {"lo1": ["i_lo1p", "i_lo1n"], "lo2": ["i_lo2ip", "i_lo2in", "i_lo2qp", "i_lo2qn"]}
 TWOTONE_VECTORS = ["src_p", "src_n", "bb_ip", "bb_in", "bb_qp", "bb_qn"]
 HEADROOM_VECTORS = LO2_GATES + ["vth_sw", "vdss_sink"]
 OUTPUTS = ["bb_ip", "bb_in", "bb_qp", "bb_qn"]
+SETTLE_VECTORS = OUTPUTS + ["hi_v", "vdd_v"] + LO_PINS["lo1"] + LO_PINS["lo2"]
+
+# Range settling: the gain must stay within SETTLE_DB of its final value,
+# read over the last SETTLE_TAIL of the run. The ripple at 460, 480 and
+# 500 MHz (LO2 and the tone's images about it) is taken out by box filters of
+# one period of each, and the tone's amplitude is fitted over FIT_WINDOW.
+SETTLE_DB = 0.1
+SETTLE_TAIL = 20e-9
+RIPPLES = [460e6, 480e6, 500e6]
+FIT_WINDOW = 20e-9
+FIT_STRIDE = 0.5e-9
+
+# The LO drive is read over whole LO2 periods just before the flip
+F_LO1 = 1.92e9
+DRIVE_WINDOW = 16 / F_LO2
 
 USAGE = """usage: measure.py tone [RAWFILE]
        measure.py edge [RAWFILE]
+       measure.py hi_settle [RAWFILE]
        measure.py step [RAW_HIGH RAW_LOW]
        measure.py twotone [RAWFILE]
        measure.py twotone_slope [RAW_LOW RAW_HIGH]
@@ -492,6 +509,85 @@ def startup(from_op, from_ramp):
             "out_dc_op_v": dc_op, "out_dc_ramp_v": dc_ramp, "out_dc_shift_mv": (dc_ramp - dc_op) * 1e3}
 
 
+def box(wave, width):
+    """Moving mean over width samples, centred, shorter at the ends."""
+    total = np.concatenate([[0], np.cumsum(wave)])
+    index = np.arange(len(wave))
+    low = np.clip(index - width // 2, 0, len(wave))
+    high = np.clip(low + width, 0, len(wave))
+    return (total[high] - total[low]) / (high - low)
+
+
+def tone_amplitude(path, time, raw):
+    """Amplitude of the wanted tone of I + jQ against time, fitted with its DC.
+
+    The ripple at 460, 480 and 500 MHz is filtered first. A fit of the tone
+    and a constant over each short window then keeps most of a moving DC
+    offset out of the amplitude, which a plain |I + jQ| would carry.
+    """
+    grid = time[0] + STEP * np.arange(int((time[-1] - time[0]) / STEP))
+    z = np.interp(grid, time, raw["bb_ip"] - raw["bb_in"]) \
+        + 1j * np.interp(grid, time, raw["bb_qp"] - raw["bb_qn"])
+    for freq in RIPPLES:
+        width = round(1 / freq / STEP)
+        z = box(z.real, width) + 1j * box(z.imag, width)
+    tone = np.exp(2j * np.pi * F_BB * grid)
+    width = round(FIT_WINDOW / STEP)
+    stride = round(FIT_STRIDE / STEP)
+    centres, amplitudes = [], []
+    for start in range(0, len(grid) - width + 1, stride):
+        part = slice(start, start + width)
+        basis = np.column_stack([tone[part], np.ones(width)])
+        fitted = np.linalg.lstsq(basis, z[part], rcond=None)[0]
+        centres.append(grid[start + width // 2])
+        amplitudes.append(abs(fitted[0]))
+    return np.array(centres), np.array(amplitudes)
+
+
+def hi_settle(path):
+    time, raw = load(path, SETTLE_VECTORS)
+
+    # Find the flip of the range pin
+    flips = crossings(time, raw["hi_v"] - raw["vdd_v"] / 2, True)
+    flips = np.concatenate([flips, crossings(time, raw["hi_v"] - raw["vdd_v"] / 2, False)])
+    if len(flips) != 1:
+        raise ValueError(f"{path}: the range pin flips {len(flips)} times, not once")
+    flip = flips[0]
+    rises = raw["hi_v"][-1] > raw["vdd_v"][-1] / 2
+    if time[-1] - flip < 2 * SETTLE_TAIL + FIT_WINDOW or \
+            flip - time[0] < max(DRIVE_WINDOW, SETTLE_TAIL + FIT_WINDOW):
+        raise ValueError(f"{path}: the flip at {flip * 1e9:.4g} ns leaves too little run on a side")
+
+    # Compare the envelope with its final and its first value
+    centres, amplitude = tone_amplitude(path, time, raw)
+    final = np.mean(amplitude[centres >= centres[-1] - SETTLE_TAIL])
+    before = np.mean(amplitude[(centres >= flip - SETTLE_TAIL - FIT_WINDOW / 2)
+                               & (centres < flip - FIT_WINDOW / 2)])
+    if min(final, before) < FLOOR_V:
+        raise ValueError(f"{path}: a tone of {min(final, before) * 1e3:.3g} mV is under the "
+                         f"{FLOOR_V * 1e3:g} mV floor")
+    error = np.abs(db(amplitude / final))
+    outside = centres[(centres > flip) & (error > SETTLE_DB)]
+    last = outside[-1] if len(outside) else flip
+    if last >= centres[-1] - SETTLE_TAIL:
+        raise ValueError(f"{path}: the gain is not within {SETTLE_DB} dB of its final value "
+                         f"before the last {SETTLE_TAIL * 1e9:g} ns")
+
+    # Charge that each LO pin draws in a period, as a capacitance switched
+    # through vdd, and the power that a CMOS driver then takes
+    figures = {"hi_settle_ns": (last - flip) * 1e9,
+               "hi_rises": float(rises),
+               "hi_change_db": db(final / before)}
+    drive = flip - DRIVE_WINDOW + STEP * np.arange(round(DRIVE_WINDOW / STEP))
+    vdd = np.mean(np.interp(drive, time, raw["vdd_v"]))
+    for name, freq in (("lo1", F_LO1), ("lo2", F_LO2)):
+        charge = max(np.mean(np.clip(np.interp(drive, time, raw[pin]), 0, None)) / freq
+                     for pin in LO_PINS[name])
+        figures[f"{name}_cap_ff"] = charge / vdd * 1e15
+        figures[f"{name}_drive_uw"] = charge * vdd * freq * 1e6
+    return figures
+
+
 # A figure as another script prints it, NAME = NUMBER
 PRINTED = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -526,6 +622,7 @@ def measure_and_report(tag, paths, bench):
 
 
 BENCHES = {"tone": (tone, ["tone.raw"]), "edge": (edge, ["edge.raw"]),
+           "hi_settle": (hi_settle, ["hi_settle.raw"]),
            "step": (step, ["step_high.raw", "step_low.raw"]),
            "twotone": (twotone, ["twotone.raw"]),
            "twotone_slope": (twotone_slope, ["twotone_low.raw", "twotone_high.raw"]),

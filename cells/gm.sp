@@ -19,9 +19,4 @@ xrsn sn tail vss rppd w=10u l=0.9u
 * 10 kohm is far above the 50 ohm source, so it costs no gain
 xrbp vbias rfp vss rppd w=0.5u l=20u
 xrbn vbias rfn vss rppd w=0.5u l=20u
-
-* wire estimate
-cwdp gdp vss 8f
-cwdn gdn vss 8f
-cwt tail vss 10f
 .ends gm

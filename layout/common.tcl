@@ -85,6 +85,53 @@ proc land {net layer y x} {
     via via3 $x $y
 }
 
+# Draw a device from the kit's generator in a cell of its own, and read its file
+# Gives the cell's name, the text of its .mag file and the file's unit in um.
+proc generate {type args} {
+    global cells
+    box values 0 0 0 0
+    magic::gencell sg13g2::$type probe {*}$args
+    select cell probe
+    set name [instance list celldef probe]
+    delete
+    cellname filepath $name $cells
+    writeall force $name
+    set file [open $cells/$name.mag]
+    set text [read $file]
+    close $file
+    set scale 0.01
+    if {[regexp {magscale (\d+) (\d+)} $text -> up down]} {
+        set scale [expr {0.01 * $up / $down}]
+    }
+    return [list $name $text $scale]
+}
+
+# Give the extent of some layers' rectangles in a generated cell's text
+proc extent {text scale layers} {
+    set box {1e9 1e9 -1e9 -1e9}
+    foreach {- layer body} [regexp -all -inline {<< (\w+) >>\n((?:rect [^\n]*\n)*)} $text] {
+        if {$layer ni $layers} {
+            continue
+        }
+        foreach {- x1 y1 x2 y2} [regexp -all -inline {rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $body] {
+            lassign $box a b c d
+            set box [list [expr {min($a, $x1 * $scale)}] [expr {min($b, $y1 * $scale)}] \
+                [expr {max($c, $x2 * $scale)}] [expr {max($d, $y2 * $scale)}]]
+        }
+    }
+    return $box
+}
+
+# Note an rppd's poly, for the EXTBlock that finish puts back over it
+# Magic writes rppd without EXTBlock (111/0), so the resistor would be no
+# device in the GDS. A mask hint on the top cell puts the layer back, 0.18 um
+# around the poly (Rppd.d).
+set extblock {}
+proc extblock {x1 y1 x2 y2} {
+    global extblock
+    lappend extblock [list [expr {$x1 - 0.18}] [expr {$y1 - 0.18}] [expr {$x2 + 0.18}] [expr {$y2 + 0.18}]]
+}
+
 # Make one generated device per size, and note its geometry
 # Gates are contacted at both ends, because the generator's pSD falls short
 # of a gate end that has no contact. The guard ring is contacted on its sides
@@ -93,27 +140,14 @@ proc land {net layer y x} {
 # Metal2 is left off the fingers and gates, which are strapped here only
 # where needed. It labels every strip but the last.
 proc device {type size bottom} {
-    global devices geometry cells
+    global devices geometry
     set size [lmap value $size {format %g $value}]
     lassign $size w l nf
     set key "$type $size $bottom"
     if {![info exists devices($key)]} {
-        box values 0 0 0 0
-        magic::gencell sg13g2::$type probe w [expr {$w / double($nf)}] l $l nf $nf \
+        lassign [generate $type w [expr {$w / double($nf)}] l $l nf $nf \
             guard 1 conn_gates 1 viasrc 0 viadrn 0 viagate 0 viagl 100 viagr 100 \
-            gtc $bottom gbc 0
-        select cell probe
-        set name [instance list celldef probe]
-        delete
-        cellname filepath $name $cells
-        writeall force $name
-        set file [open $cells/$name.mag]
-        set text [read $file]
-        close $file
-        set scale 0.01
-        if {[regexp {magscale (\d+) (\d+)} $text -> up down]} {
-            set scale [expr {0.01 * $up / $down}]
-        }
+            gtc $bottom gbc 0] name text scale
         set strips {}
         foreach {match x y label} [regexp -all -inline \
                 {rlabel \S+ (-?\d+) (-?\d+) \S+ \S+ \S+ (\S+)} $text] {
@@ -380,6 +414,38 @@ proc draw_trunks {} {
     }
 }
 
+# Reach a capacitor's bottom plate from below
+proc bottom_plate {x y} {
+    rect metal4 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    via via3 $x $y
+    via via4 $x $y
+}
+
+# Reach a capacitor's top plate over a pad
+proc top_plate {x y reach} {
+    rect metal4 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    via via3 $x $y
+    via via4 $x $y
+    rect metal5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+    rect via5 [expr {$x - 0.5}] [expr {$y - 0.5}] [expr {$x + 0.5}] [expr {$y + 0.5}]
+    rect metal6 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] $reach
+}
+
+# Draw every track of a channel over the span of all landings
+proc even_trunks {trunk} {
+    global trunks
+    set places {}
+    dict for {key xs} $trunks {
+        lappend places {*}$xs
+    }
+    set left [expr {[tcl::mathfunc::min {*}$places] - 0.25}]
+    set right [expr {[tcl::mathfunc::max {*}$places] + 0.25}]
+    dict for {net place} $trunk {
+        lassign $place layer level
+        rect $layer $left [expr {$level - 0.1}] $right [expr {$level + 0.1}]
+    }
+}
+
 # Label a net on its first trunk, or on its strap
 proc pin {net} {
     global extent straps
@@ -407,7 +473,7 @@ proc begin {cell} {
 
 # Label the ports in the schematic's order, then the probed inner nets, and write the GDS and the abstract
 proc finish {cell ports {inner {}}} {
-    global out
+    global out extblock
     set index 0
     foreach net $ports {
         pin $net
@@ -417,6 +483,9 @@ proc finish {cell ports {inner {}}} {
         pin $net
     }
     select top cell
+    if {[llength $extblock]} {
+        property MASKHINTS_EXTBLOCK [join [lmap shape $extblock {join [lmap value $shape {format %.3f $value}]}]]
+    }
     gds write $out/$cell.gds
     puts "$cell: wrote $out/$cell.gds"
     file mkdir build/lef

@@ -332,20 +332,9 @@ foreach side {p n} corner [list $cap_left [expr {-$cap_left - $cap_width}]] {
     select cell xcl$side
     lassign [box values] x1 y1 x2 y2
 
-    # Tie the bottom plate to its column
-    set at $cb_column($side)
-    rect metal4 [expr {$at - 0.19}] [expr {$cb_high - 0.19}] [expr {$at + 0.19}] [expr {$cb_high + 0.19}]
-    via via3 $at $cb_high
-    via via4 $at $cb_high
-
-    # Bring the IF node up to the top plate
-    set at $if_column($side)
-    rect metal4 [expr {$at - 0.19}] [expr {$if_pad - 0.19}] [expr {$at + 0.19}] [expr {$if_pad + 0.19}]
-    via via3 $at $if_pad
-    via via4 $at $if_pad
-    rect metal5 [expr {$at - 0.5}] [expr {$if_pad - 0.5}] [expr {$at + 0.5}] [expr {$if_pad + 0.5}]
-    rect via5 [expr {$at - 0.5}] [expr {$if_pad - 0.5}] [expr {$at + 0.5}] [expr {$if_pad + 0.5}]
-    rect metal6 [expr {$at - 1.0}] [expr {$if_pad - 1.0}] [expr {$at + 1.0}] [expr {$y1 + 4.0}]
+    # Tie the bottom plate to its column, and bring the IF node up to the top plate
+    bottom_plate $cb_column($side) $cb_high
+    top_plate $if_column($side) $if_pad [expr {$y1 + 4.0}]
 }
 
 # Label the ports in the schematic's order, then the probed inner nets, and write the layout

@@ -15,6 +15,7 @@ SCRIPT = ROOT / "benches" / "measure.py"
 TONE_DECK = ROOT / "tests" / "cases" / "tone.sp"
 TWOTONE_DECK = ROOT / "tests" / "cases" / "twotone.sp"
 EDGE_DECK = ROOT / "tests" / "cases" / "edge.sp"
+SETTLE_DECK = ROOT / "tests" / "cases" / "hi_settle.sp"
 
 # Differential RF amplitude of the tone deck (rf_amp_p + rf_amp_n)
 RF_AMP = 0.04
@@ -379,6 +380,69 @@ def test_step(step_pair):
     assert values["gain_low_db"] == pytest.approx(5.0, abs=0.05)
     assert values["step_db"] == pytest.approx(12.0, abs=0.05)
     assert figures("step", low, high)["step_db"] == pytest.approx(-12.0, abs=0.05)
+
+
+# Range flip
+
+def make_settle(folder, name, drop=(), **params):
+    return make_raw(folder, name, drop=drop, deck=SETTLE_DECK, **params)
+
+
+def settle_time(before, after, tau):
+    """Time after the flip until an exponential from before to after stays
+    within 0.1 dB of after."""
+    edge = 10 ** (0.1 / 20) - 1 if before > after else 1 - 10 ** (-0.1 / 20)
+    return tau * math.log(abs(before - after) / after / edge)
+
+
+# The amplitude is fitted over 20 ns windows, so the figure may read up to
+# half a window late, never early.
+@pytest.mark.parametrize("before, after, tau", [(0.2, 0.05, 5e-9), (0.05, 0.2, 5e-9),
+                                                (0.2, 0.05, 10e-9)])
+def test_hi_settle(tmp_path, before, after, tau):
+    rises = int(after > before)
+    raw = make_settle(tmp_path, "flip", amp_before=before, amp_after=after, tau=tau, rises=rises)
+    values = figures("hi_settle", raw)
+    expected = settle_time(before, after, tau) * 1e9
+    assert expected <= values["hi_settle_ns"] <= expected + 10
+    assert values["hi_rises"] == rises
+    assert values["hi_change_db"] == pytest.approx(20 * math.log10(after / before), abs=0.02)
+
+
+# 120 fC and 60 fC a period at 1.2 V, drawn by a CMOS driver at 1.92 GHz and
+# 480 MHz; the charge given back does not count
+def test_lo_drive(tmp_path):
+    values = figures("hi_settle", make_settle(tmp_path, "drive"))
+    assert values["lo1_cap_ff"] == pytest.approx(100, rel=0.01)
+    assert values["lo2_cap_ff"] == pytest.approx(50, rel=0.01)
+    assert values["lo1_drive_uw"] == pytest.approx(120e-15 * 1.2 * 1.92e9 * 1e6, rel=0.01)
+    assert values["lo2_drive_uw"] == pytest.approx(60e-15 * 1.2 * 0.48e9 * 1e6, rel=0.01)
+
+
+# A DC offset of 2 mV on I, decaying with 40 ns, would hold the plain
+# envelope of I + jQ 0.1 dB off for about 50 ns. Fitted with a constant, it
+# moves the figure by a few ns. LO2 ripple must leave it alone.
+def test_hi_settle_offset_and_ripple(tmp_path):
+    clean = figures("hi_settle", make_settle(tmp_path, "clean"))["hi_settle_ns"]
+    offset = figures("hi_settle", make_settle(tmp_path, "offset", dc_step=2e-3))["hi_settle_ns"]
+    ripple = figures("hi_settle", make_settle(tmp_path, "ripple", ripple=20e-3))["hi_settle_ns"]
+    assert offset == pytest.approx(clean, abs=3)
+    assert ripple == pytest.approx(clean, abs=1)
+
+
+def test_hi_settle_broken_runs(tmp_path):
+    slow = make_settle(tmp_path, "slow", tau=30e-9)
+    assert "is not within 0.1 dB" in assert_fails("hi_settle", slow)
+    twice = make_settle(tmp_path, "twice", second_flip=200e-9)
+    assert "flips 2 times" in assert_fails("hi_settle", twice)
+    never = make_settle(tmp_path, "never", flip=400e-9)
+    assert "flips 0 times" in assert_fails("hi_settle", never)
+    missing = make_settle(tmp_path, "missing", drop=["i_lo2qn"])
+    assert "missing vector i_lo2qn" in assert_fails("hi_settle", missing)
+    data = make_settle(tmp_path, "whole").read_bytes()
+    cut = tmp_path / "cut.raw"
+    cut.write_bytes(data[:len(data) // 2])
+    assert_fails("hi_settle", cut)
 
 
 # Start-up against the operating point

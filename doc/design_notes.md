@@ -196,3 +196,15 @@ Drawing both degeneration resistors a tenth of their length leaves the bias repl
 ## ngspice's messages broke a printed line
 
 In one faulted run at ss_hot, a convergence note from ngspice landed in the middle of a printed figure, because both streams went to one log, and the bench stopped on a figure that it could not read. The bench now writes the printout and the messages to separate files and reads figures from the printout alone.
+
+## The kit's snake resistors failed DRC and LVS
+
+The rppd generator's snake (four segments for a 78 um divider resistor) failed DRC at its far contact (pSD.n, EXTB.c, Sal.e and the Rppd enclosures), and the rsil generator's snake for the 266 um loads was extracted with both ends on one node, which LVS refused. Both are now drawn as straight segments in series, joined by metal, which LVS merges back into one device of the schematic's length: the divider as four 19.5 um segments a side, the loads as two 133 um segments each, in one array whose rows run along x. Each joint adds two head resistances, so the extracted loads read 0.49 percent high (1862 against 1853 ohm at tt) and the divider 1.1 percent high. The rsil generator's default 0.48 um from the body to its ring also broke the EXTBlock to pSD space (EXTB.c), and the loads are drawn with 0.7 um.
+
+## Magic wrote the rppd resistors without EXTBlock
+
+Magic writes rppd without its EXTBlock layer (111/0), so the GDS held no resistor there, and LVS found the poly as a wire. The blocks note each rppd's poly as it is placed, and the shared Tcl helper puts the layer back 0.18 um around it (Rppd.d) as a mask hint on the top cell, which Magic writes into the GDS.
+
+## The drawn blocks cost 0.4 to 0.5 dB of gain
+
+With every block but the tank drawn and extracted, the high-range gain fell from 17.76 to 17.32 dB at tt and from 16.61 to 16.12 dB at ss_hot (tone bench through `signoff sim`, without mismatch). Drawn one at a time beside the extracted core at tt, the transconductor costs 0.21 dB, the quad 0.19 dB, the bias nothing, and the loads give back 0.08 dB through their joints. The transconductor's loss is its drain node: its 24 fingers a side put 26 fF of strap and strip coupling from each drain to its source and 7 fF to its gate, and a run with every extracted capacitor on gdp and gdn removed recovered 0.15 of the 0.21 dB. The quad adds about 23 fF more on the same node, most of it from source to drain. At 2.41 GHz that node's capacitance takes a share of the RF current from the quad's switch that is on, whose input conductance is only some tens of mS. The gain row still holds at every corner, and the 16.5 dB budget is missed and listed as pending. The load was not lengthened to win the gain back, because the output DC would rise with it toward the LO2 switches' threshold.
