@@ -9,16 +9,19 @@ set num_threads=1
 * Hold the LOs in their t = 0 state, so the quad and the LO2 pairs pass
 * the signal straight through and the IF nodes can be swept in AC.
 save v(xdut.ifp) v(xdut.ifn) v(rfp) v(rfn) v(xdut.xcore.bgp) v(xdut.xcore.bgn)
-save v(xdut.xgm.sp) v(xdut.xgm.sn) v(xdut.tail) v(hi) v(vdd)
+save v(xdut.xgm.sp) v(xdut.xgm.sn) v(xdut.tail) v(xdut.xtank.coil) v(hi) v(vdd)
 
-* Find each degeneration resistor's conductance from its DC drop
+* Find the degeneration resistors' conductance from their DC drop
 * ngspice gives no AC current for a device inside a subcircuit, and .probe
 * does not reach one, so the pair's source current is read as the AC drop
-* across each resistor times this conductance. The pair sits in a schematic
-* block, so its device names hold in every netlist.
+* across each resistor times this conductance. The devices of the extracted
+* pair are renumbered, so its DC current is read in the tank, which stays
+* schematic, and shared between the two matched resistors.
 op
-let g_deg_p = @n.xdut.xgm.xmp.nsg13_lv_nmos[ids] / (v(xdut.xgm.sp) - v(xdut.tail))
-let g_deg_n = @n.xdut.xgm.xmn.nsg13_lv_nmos[ids] / (v(xdut.xgm.sn) - v(xdut.tail))
+let i_tail = v(xdut.xtank.coil) / @r.xdut.xtank.rtank[resistance]
+let g_deg = i_tail / (v(xdut.xgm.sp) + v(xdut.xgm.sn) - 2 * v(xdut.tail))
+let g_deg_p = g_deg
+let g_deg_n = g_deg
 let high_range = v(hi) > 0.5 * v(vdd)
 set g_deg_p = "$&g_deg_p"
 set g_deg_n = "$&g_deg_n"
