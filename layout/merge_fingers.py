@@ -3,19 +3,25 @@
 """usage: merge_fingers.py EXTRACTED MERGED"""
 
 # Magic writes every finger as a device of its own, which makes a whole-mixer
-# transient about seven times slower. Fingers of equal geometry on the same
+# transient about seven times slower. Fingers of equal W and L on the same
 # four nets are written back as one device with m, which the model scales
 # exactly, and the kit's mismatch model divides its threshold spread by the
-# square root of m. Merging them with ng instead changed the IF node's
-# capacitance by about 9 percent, because the model's multi-finger geometry
-# is not that of separate fingers. A dummy with every terminal on one rail
-# conducts nothing and is dropped.
+# square root of m. A finger at a row's end has larger junctions than an
+# inner one, so each merged device takes the mean of its fingers' junction
+# areas and perimeters, which keeps their sum and so the junction
+# capacitance, which is linear in both. Merging them with ng instead changed
+# the IF node's capacitance by about 9 percent, because the model's
+# multi-finger geometry is not that of separate fingers. A dummy transistor
+# or resistor with every terminal on one rail conducts nothing and is
+# dropped, which saves its model's evaluation at every time point.
 
 import re
 import sys
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
-GEOMETRY = ("w", "l", "ad", "as", "pd", "ps")
+RESISTOR_MODELS = ("rsil", "rppd", "rhigh")
+SIZE = ("w", "l")
+JUNCTIONS = ("ad", "as", "pd", "ps")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 NUMBER = re.compile(r"^([-+0-9.eE]+)([fpnum]?)$")
 
@@ -52,11 +58,21 @@ def parse_mos(line):
     return fields[0], *fields[1:6], params
 
 
+def tied_resistor(line):
+    """Whether the line is a resistor with both ends and its body on one net."""
+    fields = line.split()
+    return (len(fields) >= 5 and fields[0][0] in "xX" and fields[4].lower() in RESISTOR_MODELS
+            and fields[1] == fields[2] == fields[3])
+
+
 def merge(text):
     out = []
     groups = {}
     dropped = 0
     for line in joined_lines(text):
+        if tied_resistor(line):
+            dropped += 1
+            continue
         device = parse_mos(line)
         if device is None:
             out.append(line)
@@ -73,21 +89,24 @@ def merge(text):
                 params[first], params[second] = params.get(second, "0"), params.get(first, "0")
         if int(value(params.get("m", "1"))) != 1 or int(value(params.get("ng", "1"))) != 1:
             raise ValueError(f"{name}: a device of more than one finger is not merged")
-        geometry = tuple(f"{value(params.get(field, '0')):.6g}" for field in GEOMETRY)
-        key = (drain, gate, source, bulk, model, params.get("pre_layout"), geometry)
-        groups.setdefault(key, []).append(name)
+        size = tuple(f"{value(params.get(field, '0')):.6g}" for field in SIZE)
+        junctions = [value(params.get(field, "0")) for field in JUNCTIONS]
+        key = (drain, gate, source, bulk, model, params.get("pre_layout"), size)
+        groups.setdefault(key, []).append(junctions)
 
-    # Write each group as one device with m, before the closing .ends
+    # Write each group as one device with m and its fingers' mean junctions
     devices = []
-    for index, (key, names) in enumerate(groups.items()):
-        drain, gate, source, bulk, model, pre_layout, geometry = key
-        sizes = " ".join(f"{field}={text}" for field, text in zip(GEOMETRY, geometry))
-        text = f"XM{index} {drain} {gate} {source} {bulk} {model} {sizes} m={len(names)}"
+    for index, (key, fingers) in enumerate(groups.items()):
+        drain, gate, source, bulk, model, pre_layout, size = key
+        means = [sum(finger[k] for finger in fingers) / len(fingers) for k in range(len(JUNCTIONS))]
+        sizes = " ".join([f"{field}={text}" for field, text in zip(SIZE, size)]
+                         + [f"{field}={mean:.6g}" for field, mean in zip(JUNCTIONS, means)])
+        text = f"XM{index} {drain} {gate} {source} {bulk} {model} {sizes} m={len(fingers)}"
         if pre_layout is not None:
             text += f" pre_layout={pre_layout}"
         devices.append(text)
     end = next(i for i in range(len(out) - 1, -1, -1) if out[i].strip().lower().startswith(".ends"))
-    fingers = sum(len(names) for names in groups.values())
+    fingers = sum(len(members) for members in groups.values())
     print(f"merge_fingers: {fingers} fingers into {len(devices)} devices, {dropped} tied-off dummies dropped")
     return "\n".join(out[:end] + devices + out[end:]) + "\n"
 

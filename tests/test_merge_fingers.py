@@ -13,7 +13,10 @@ X0 a g vdd vdd sg13_lv_pmos ad=0.57p pd=3.38u as=0.76p ps=4.38u w=3u l=0.18u pre
 X1 vdd g a vdd sg13_lv_pmos ad=0.76p pd=4.38u as=0.57p ps=3.38u w=3u l=0.18u pre_layout=0
 X2 a g vdd vdd sg13_lv_pmos ad=0.57p pd=3.38u as=0.57p ps=3.38u w=3u l=0.18u pre_layout=0
 X3 vdd vdd vdd vdd sg13_lv_pmos ad=0.57p pd=3.38u as=0.57p ps=3.38u w=3u l=0.18u pre_layout=0
+X5 a g vdd vdd sg13_lv_pmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=0.18u pre_layout=0
 X4 a cb cap_cmim l=39u w=39u
+X6 vdd vdd vdd rppd l=20u w=0.5u
+X7 a vdd vdd rppd l=20u w=0.5u
 Cw0 a g 1.5e-16
 .ends
 """
@@ -39,20 +42,23 @@ def test_equal_fingers_merge_in_either_orientation(tmp_path):
     merged = devices(target)
     assert len(merged) == 2
 
-    # X0 and X1 are one finger shape in both orientations, X2 has other junctions
-    pair = next(device for device in merged if "m=2" in device)
-    assert pair[1:6] == ["a", "g", "vdd", "vdd", "sg13_lv_pmos"]
-    assert "ad=5.7e-13" in pair and "as=7.6e-13" in pair
-    assert "pd=3.38e-06" in pair and "ps=4.38e-06" in pair
-    single = next(device for device in merged if device is not pair)
-    assert "m=1" in single and "as=5.7e-13" in single
+    # X0 and X1 are one finger shape in both orientations, and X2, an inner
+    # finger, has smaller junctions: the three keep the sum of their
+    # junctions. X5 is narrower and stays apart.
+    group = next(device for device in merged if "m=3" in device)
+    assert group[1:6] == ["a", "g", "vdd", "vdd", "sg13_lv_pmos"]
+    assert "ad=5.7e-13" in group and "as=6.96667e-13" in group
+    assert "pd=3.38e-06" in group and "ps=4.04667e-06" in group
+    single = next(device for device in merged if device is not group)
+    assert "m=1" in single and "w=2e-06" in single and "as=3.8e-13" in single
 
 
-def test_dummy_dropped_and_other_lines_kept(tmp_path):
+def test_dummies_dropped_and_other_lines_kept(tmp_path):
     result, target = run(tmp_path, EXTRACTED)
     text = target.read_text()
-    assert "1 tied-off dummies dropped" in result.stdout
-    assert "X4 a cb cap_cmim l=39u w=39u" in text
+    assert "2 tied-off dummies dropped" in result.stdout
+    assert "X6 " not in text
+    assert "X4 a cb cap_cmim l=39u w=39u" in text and "X7 a vdd vdd rppd l=20u w=0.5u" in text
     assert "Cw0 a g 1.5e-16" in text
     assert text.rstrip().endswith(".ends")
 
