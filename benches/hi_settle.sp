@@ -3,6 +3,7 @@ Range settling bench of the downconversion mixer
 
 .param hi = 1
 .include drive.inc
+.include tolerance.inc
 .param t_flip = 50n
 
 .save i(vlo1p) i(vlo1n) i(vlo2ip) i(vlo2in) i(vlo2qp) i(vlo2qn)

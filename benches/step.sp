@@ -3,6 +3,7 @@ Range step bench of the downconversion mixer
 
 .param hi = 1
 .include drive.inc
+.include tolerance.inc
 
 .control
 set num_threads=1

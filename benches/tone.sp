@@ -6,6 +6,7 @@ Tone bench of the downconversion mixer
 .include drive.inc
 
 .include replica.inc
+.include tolerance.inc
 
 .save v(lo2ip) v(lo2in) v(lo2qp) v(lo2qn)
 
