@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and who were given only the requirements and the plan. They worked concrete cases through it by hand and reported the faults that they could show. A second reading of the plan added one more case, a third round, on the first landing, added findings 16 to 25 and moved the design to shared fingers on a four-phase LO2, and a fourth round, on the drawn core and the model, added findings 26 to 37 and moved the loads to rsil with NMOS sinks. This page keeps each finding with the fix that was taken and the test or run that covers it.
+The plan was reviewed before design work by reviewers who had no part in it and who were given only the requirements and the plan. They worked concrete cases through it by hand and reported the faults that they could show. A second reading of the plan added one more case, a third round, on the first landing, added findings 16 to 25 and moved the design to shared fingers on a four-phase LO2, and a fourth round, on the drawn core and the model, added findings 26 to 37 and moved the loads to rsil with NMOS sinks. With the whole mixer drawn, findings 9, 24, 27, 28 and 33 were checked again on the extracted blocks. This page keeps each finding with the fix that was taken and the test or run that covers it.
 
 The figures of findings 1 to 15 are those of the first cut (separate I and Q fingers on a 50 percent LO2, I_IF of 0.6 mA), from the schematic in the ``signoff run`` of ``make check`` (SIGNOFF OPEN, 926 s on 8 cores). They stay as the record of the change. The same checks on the shared-finger design with rppd loads are in the table after them. Figures of findings 16 to 25 come from the shared-finger design with rppd loads and its core drawn and extracted (commit 74a74b0), in the runs that each row names, and stay as the record of that round. The fourth round gives the present design's figures.
 
@@ -313,6 +313,52 @@ The fourth round read the landing with the drawn core and the model, ran a fresh
      - The twotone row and the model-agreement item of the pending list
      - The worst product is -8.88 dBm (ss_hot), within the budget. The model reads 1.9 to 2.2 dB above the lower product and 0.9 to 1.9 dB above the upper.
 
+The whole mixer drawn
+---------------------
+
+Every block but the tail tank is now drawn, each by a short Magic script of its own that shares ``layout/common.tcl`` with the core's, and every row of ``signoff/downmix.toml`` runs on the extracted blocks. The figures here come from ``make check`` in ``.ci/run`` on a clean clone of commit 7c21fa1 with an empty HOME (SIGNOFF PASS for downmix, gm, quad, load and bias, SIGNOFF OPEN for core on its own mirror_gain row; 1344 s and 130 CPU-minutes on 8 cores), unless a row names another run. Drawing the transconductor and the quad cost 0.38 to 0.49 dB of gain against the core alone drawn, which the pending list holds against the 16.5 dB budget (design notes).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 18 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Figure here
+   * - 9
+     - Kind models runs no DRC or LVS, so a drawn block in the mixer's configuration would be judged on simulation alone.
+     - minor
+     - A configuration of kind analog for every drawn block (``signoff/gm.toml``, ``quad.toml``, ``core.toml``, ``load.toml``, ``bias.toml``), each with DRC, LVS, extraction, its LEF abstract and one row on the block alone.
+     - The drc, lvs, pex and lef checks and the block rows of those five configurations in CI
+     - DRC 0 (antenna and density rules are not run by signoff), LVS matched and LEF checked for all five. Areas 1161 (gm), 301 (quad), 10424 (core), 5272 (load) and 3553 um^2 (bias), 20711 um^2 in all. Rows: pair_gm 9.99 to 12.51 mS (at least 9.3), quad_conversion -3.98 to -4.00 dB (at least -4.9), load_iq -0.020 and +0.017 dB at 3 sigma (within 0.1), bias_supply 117 to 136 uA (at most 200), mirror_gain 7.20 dB at ss_hot (at least 8, pending). The layout fault is caught by the core's LVS.
+   * - 24
+     - Input loading lifts the IIP3 figure referred to the source.
+     - serious
+     - The pins stay within 2 dB of the source's open-circuit amplitude at 2.41 GHz, and the datasheet states the input impedance and the IIP3 referred to the pins.
+     - input_loss_db of the tone bench at every corner in both ranges, and the interface bench (``make interface``, commit 7c21fa1)
+     - Input loss 1.82 to 1.90 dB (high range) and 1.64 to 1.70 dB (low range), against 1.60 to 1.65 and 1.41 to 1.46 dB with the pair schematic: the drawn pair's gate wiring and drain capacitance add about 0.25 dB. The input is 0.89 to 0.92 kohm in parallel with 280 to 295 fF across the pins in the high range (datasheet).
+   * - 27
+     - The LO2 handover broke before it made at the switches' threshold.
+     - serious
+     - An 80 ps overlap at vdd/2 in the benches, the requirement stated at the threshold, and each finger's least overdrive printed.
+     - The lo2_handover row at every corner in both ranges
+     - Least overdrive 141 mV (ss_cold, high range) against 50 mV, and 153 to 195 mV in the low range. The overlap at the threshold is 24.5 ps (ff_cold) to 35.1 ps (ss_hot).
+   * - 28
+     - The outputs carry a 960 MHz common-mode ripple larger than the signal.
+     - minor
+     - The datasheet states it at every corner with the capacitance that halves it.
+     - ripple_960_mv of the tone bench at every corner
+     - 44.4 mV (tt), 37.5 mV (ss_cold), 39.8 mV (ss_hot), 48.5 mV (ff_cold), high range, with the drawn loads' wiring, against 38.4 to 49.6 mV with the loads schematic.
+   * - 33
+     - The core's rows lacked dummies and its centroid was common in x alone.
+     - minor
+     - Dummies at both ends of every row and resistor array of every drawn block, and common centroids in x and y where the row count allows: the pair in two rows with the sides exchanged, the quad's switches in two rows, the second reversed, the loads in one ten-row array mirrored about its middle with their sinks in one row ordered ip, qp, in, qn, qn, in, qp, ip, the bias's divider and its replica with the copy side by side.
+     - The plots in ``doc/`` (``make layout-png``), the mismatch rows on the extracted blocks in CI, and the load_iq row over 30 seeds
+     - Offset sigma 2.64 and 2.60 mV (I and Q, high range) and 2.52 and 2.44 mV (low range), I/Q gain within -0.031 and +0.048 dB and I/Q phase within -0.112 and +0.135 degrees at 3 sigma, at tt over 30 seeds. The image rejection, with no mismatch, is 68.2 dB at worst (ss_hot, low range), against 76.2 dB with the core alone drawn: the drawn blocks' small asymmetries set it.
+
 The IM3 split by stage
 ----------------------
 
@@ -388,7 +434,7 @@ The gain agrees within 0.67 dB at every corner, so the model_gain row is met. Th
 
 The iip3 row is met on the model at every corner (-6.46 to -6.93 dBm), and the transistor two-tone meets the same limit (-7.87 to -8.88 dBm). The stretch row of -6 dBm is missed on both. The noise figure is an estimate from .noise of each block, with white noise folded over the odd LO harmonics and the switches' commutation noise left out: 15.2 dB (tt), 15.0 dB (ss_cold), 16.9 dB (ss_hot) and 13.5 dB (ff_cold), against the stretch row's 14 dB. The model's offset and I/Q sigmas count the loads' and sinks' mismatch alone (a 30-instance draw of the load cell at each corner, the sinks' gate held at the bias's DC). They give an offset sigma of 1.72 to 1.87 mV against 2.66 mV (I) and 2.20 mV (Q) from the 30-seed tone runs at tt, an I/Q gain sigma of 0.006 to 0.007 dB against 0.012 dB, and an I/Q phase sigma of 0.008 to 0.011 degrees against 0.032 degrees, so the switches' and fingers' mismatch, which the model leaves out, sets the rest.
 
-The planted model fault names the pair's sources on the tail, so the pair runs without its degeneration. The model's IIP3 then falls to -11.66 to -13.49 dBm over the corners (-13.49 dBm at ff_cold), and ``signoff run`` catches it on the iip3 row. The planted circuit fault, a Q load drawn a tenth of its length, leaves 11.03 dB of image rejection at tt and is caught by function_tt.
+With the core alone drawn, the planted model fault named the pair's sources on the tail, and the model's IIP3 fell to -11.66 to -13.49 dBm; the planted circuit fault, a Q load drawn a tenth of its length, left 11.03 dB of image rejection at tt. With every block drawn, a slip in the schematic alone of a drawn block no longer reaches the simulation and is caught by that block's LVS. The model fault is now both degeneration resistors drawn 100 um wide instead of 10 um in the schematic and the layout alike, whose blocks are drawn and extracted again: the model's IIP3 falls to -11.02 to -12.57 dBm and ``signoff run`` catches it on the iip3 row (CI run of commit 7c21fa1). The circuit fault is now the tank's capacitor drawn ten times its width, a block that stays schematic: the tail_tank row reads 1.06 to 1.07 against 0.5.
 
 Mismatch at every corner
 ------------------------

@@ -208,3 +208,15 @@ Magic writes rppd without its EXTBlock layer (111/0), so the GDS held no resisto
 ## The drawn blocks cost 0.4 to 0.5 dB of gain
 
 With every block but the tank drawn and extracted, the high-range gain fell from 17.76 to 17.32 dB at tt and from 16.61 to 16.12 dB at ss_hot (tone bench through `signoff sim`, without mismatch). Drawn one at a time beside the extracted core at tt, the transconductor costs 0.21 dB, the quad 0.19 dB, the bias nothing, and the loads give back 0.08 dB through their joints. The transconductor's loss is its drain node: its 24 fingers a side put 26 fF of strap and strip coupling from each drain to its source and 7 fF to its gate, and a run with every extracted capacitor on gdp and gdn removed recovered 0.15 of the 0.21 dB. The quad adds about 23 fF more on the same node, most of it from source to drain. At 2.41 GHz that node's capacitance takes a share of the RF current from the quad's switch that is on, whose input conductance is only some tens of mS. The gain row still holds at every corner, and the 16.5 dB budget is missed and listed as pending. The load was not lengthened to win the gain back, because the output DC would rise with it toward the LO2 switches' threshold.
+
+## The IF pole bench lost the pair's device names
+
+The IF pole bench read each degeneration resistor's conductance from the pair's drain current, through the devices' names, which held while the transconductor was schematic. In the extracted pair the devices are renumbered, and the bench stopped with no figure, so the tail_tank row went unmeasured. The bench now reads the pair's whole DC current in the tank's series resistor, which stays schematic, and shares it between the two matched resistors by their drops. The figures moved by the drawn blocks alone (gm_diff 11.32 to 11.17 mS at tt).
+
+## A tank capacitor slip of a tenth was not caught
+
+With the loads drawn, a slip in the load's schematic alone no longer reaches the simulation, so the planted circuit fault moved to the tank, which stays schematic. A capacitor a tenth of its width left the tank inductive at 2.41 GHz, and the tail_tank ratio read 0.38 at tt, under its limit of 0.5. The planted slip is ten times the width, which makes the tank a small capacitance in the band, and the ratio reads 1.06 to 1.07 at every corner.
+
+## The drawn blocks made every tone run 30 percent slower
+
+With every block extracted, a tone run took about 130 s on a loaded machine against 100 s with the core alone, and `.ci/run` took 232 CPU-minutes. ngspice spent 80 percent of the run evaluating device models. The merged netlists kept the fingers at a row's end apart from the inner ones, because their junctions differ, so 82 MOS devices remained; merged by size, with the mean of their junctions, they are 43, and the run fell to about 75 s with the gain within 0.001 dB and the image rejection, read 70 dB under the tone, within 0.6 dB. The tied-off dummy resistors, which Magic also writes, were dropped too. The single-tone benches then run at a relative tolerance of 1e-3, which moved the gain by 0.002 to 0.005 dB and the offsets by 1 uV at tt and ss_hot, and `.ci/run` took 130 CPU-minutes.
