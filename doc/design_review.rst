@@ -338,7 +338,7 @@ Every block but the tail tank is now drawn, each by a short Magic script of its 
      - Input loading lifts the IIP3 figure referred to the source.
      - serious
      - The pins stay within 2 dB of the source's open-circuit amplitude at 2.41 GHz, and the datasheet states the input impedance and the IIP3 referred to the pins.
-     - input_loss_db of the tone bench at every corner in both ranges, and the interface bench (``make interface``, commit 7c21fa1)
+     - input_loss_db of the tone bench at every corner in both ranges, and the interface bench (``signoff sim signoff/downmix.toml interface`` at the four corners, commit 7c21fa1)
      - Input loss 1.82 to 1.90 dB (high range) and 1.64 to 1.70 dB (low range), against 1.60 to 1.65 and 1.41 to 1.46 dB with the pair schematic: the drawn pair's gate wiring and drain capacitance add about 0.25 dB. The input is 0.89 to 0.92 kohm in parallel with 280 to 295 fF across the pins in the high range (datasheet).
    * - 27
      - The LO2 handover broke before it made at the switches' threshold.

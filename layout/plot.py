@@ -9,8 +9,12 @@ import re
 import subprocess
 import sys
 
-import klayout.db as db
-import klayout.lay as lay
+try:
+    import klayout.db as db
+    import klayout.lay as lay
+except ImportError:
+    import pya as db
+    import pya as lay
 
 BLOCKS = ["gm", "quad", "core", "load", "bias"]
 WIDTH = 900

@@ -111,7 +111,7 @@ The ripple is the finger's current switching between the I and the Q pair at twi
 
 ### Interface
 
-These are the figures that the LNA, the divide-by-four and the next stage must meet, on the extracted blocks. The input and output impedances, the iref pin and the supply current with iref at zero come from `make interface` on commit 7c21fa1 (the interface bench at the four corners). The input impedance is read with the LOs held, as a parallel R and C across the two pins. The output impedance is read with the LOs running and no RF, from a 10 MHz differential current into bbip and bbin, with the bench's 10 kohm and 2 pF on each output taken out, as a parallel R and C across the I pair. The LO pins' figures, the range flip, the supply current and the handover come from the CI run of the same commit. An LO pin's capacitance is the charge that its source delivers in a period over vdd, so the driver's power is that capacitance times vdd squared times the frequency. The worst pin of each LO is given.
+These are the figures that the LNA, the divide-by-four and the next stage must meet, on the extracted blocks. The input and output impedances, the iref pin and the supply current with iref at zero come from the interface bench at the four corners on commit 7c21fa1 (`signoff sim signoff/downmix.toml interface`, the first step of `make interface`). The input impedance is read with the LOs held, as a parallel R and C across the two pins. The output impedance is read with the LOs running and no RF, from a 10 MHz differential current into bbip and bbin, with the bench's 10 kohm and 2 pF on each output taken out, as a parallel R and C across the I pair. The LO pins' figures, the range flip, the supply current and the handover come from the CI run of the same commit. An LO pin's capacitance is the charge that its source delivers in a period over vdd, so the driver's power is that capacitance times vdd squared times the frequency. The worst pin of each LO is given.
 
 | quantity | tt | ss_cold | ss_hot | ff_cold | run |
 |---|---|---|---|---|---|
