@@ -548,8 +548,8 @@ def hi_settle(path):
     time, raw = load(path, SETTLE_VECTORS)
 
     # Find the flip of the range pin
-    flips = crossings(time, raw["hi_v"] - raw["vdd_v"] / 2, True)
-    flips = np.concatenate([flips, crossings(time, raw["hi_v"] - raw["vdd_v"] / 2, False)])
+    level = raw["hi_v"] - raw["vdd_v"] / 2
+    flips = np.concatenate([crossings(time, level, True), crossings(time, level, False)])
     if len(flips) != 1:
         raise ValueError(f"{path}: the range pin flips {len(flips)} times, not once")
     flip = flips[0]

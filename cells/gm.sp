@@ -4,8 +4,8 @@
 * input pair
 * 24 fingers of 12 um at 1.2 mA a side keep the drain in saturation at the
 * slow corners, where the quad leaves it near 0.3 V. The gate capacitance
-* costs about 1.6 dB of input loss. L of 0.3 um keeps the drain conductance
-* well under the quad's input conductance.
+* and its drawn wiring cost about 1.85 dB of input loss. L of 0.3 um keeps
+* the drain conductance well under the quad's input conductance.
 xmp gdp rfp sp vss sg13_lv_nmos w=288u l=0.3u ng=24
 xmn gdn rfn sn vss sg13_lv_nmos w=288u l=0.3u ng=24
 
